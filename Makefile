@@ -1,0 +1,34 @@
+# Kulla-taper anti-alias filter
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists function test unit signoff clean
+
+all: function
+
+# regenerate the unit-cell netlists of the divider, ladder and trim bank
+netlists:
+	$(PYTHON) circuits/write_units.py
+
+# whole filter from power-up at the typical corner
+function:
+	$(SIGNOFF) sim signoff/aaf.toml function --corner tt
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit signoff
+
+clean:
+	rm -rf build spec

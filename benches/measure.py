@@ -1,0 +1,129 @@
+"""Filter measurements on ngspice output"""
+
+import math
+from pathlib import Path
+
+import numpy
+
+
+class MeasureError(Exception):
+    """A measurement that can't be made from its input."""
+
+
+# ADC timing of the benches: 64 kS/s, tracking in the first half of each period
+SAMPLE_RATE = 64e3
+PERIOD = 1 / SAMPLE_RATE
+# Samples are read this long before the switch opens or closes, clear of its edges
+GUARD = 20e-9
+
+
+def read_wrdata(path, columns):
+    """Time and the signal columns of an ngspice wrdata file, as arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file; the simulation wrote no data")
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: not a wrdata table ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * columns:
+        raise MeasureError(f"{path}: expected {columns} signal columns with their times, found {table.shape[1]} columns "
+                           f"in {table.shape[0]} rows")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: holds values that are not numbers")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, [table[:, 2 * index + 1] for index in range(columns)]
+
+
+def track_ends(start, count):
+    """Instants just before the switch opens, one per ADC period from start."""
+    return start + numpy.arange(count) * PERIOD + PERIOD / 2 - GUARD
+
+
+def hold_ends(start, count):
+    """Instants just before the switch closes again, on the held samples."""
+    return start + (numpy.arange(count) + 1) * PERIOD - GUARD
+
+
+def sample(time, values, instants):
+    """Values at the instants, interpolated linearly between time points."""
+    instants = numpy.asarray(instants)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError(f"samples from {instants.min():.6g} s to {instants.max():.6g} s lie outside the run "
+                           f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+    return numpy.interp(instants, time, values)
+
+
+def amplitudes(samples):
+    """Peak amplitude of each DFT bin of a record of whole periods."""
+    samples = numpy.asarray(samples, dtype=float)
+    if samples.size < 8:
+        raise MeasureError(f"{samples.size} samples are too few for a spectrum")
+    spectrum = numpy.abs(numpy.fft.rfft(samples - samples.mean())) * 2 / samples.size
+    return spectrum
+
+
+def thd_dbc(samples, cycles, harmonics=range(2, 11)):
+    """THD of harmonics 2 to 10 against the fundamental, for a record of exactly `cycles` periods."""
+    spectrum = amplitudes(samples)
+    highest = max(harmonics) * cycles
+    if highest >= samples.size / 2:
+        raise MeasureError(f"harmonic {max(harmonics)} lies at bin {highest}, beyond the {samples.size // 2} "
+                           f"bins of {samples.size} samples")
+    fundamental = spectrum[cycles]
+    if fundamental <= 0:
+        raise MeasureError("the record has no fundamental")
+    power = sum(spectrum[order * cycles] ** 2 for order in harmonics)
+    return 10 * math.log10(max(power, 1e-300) / fundamental ** 2)
+
+
+def tone_ratio_db(samples, wanted_bin, unwanted_bin):
+    """Level of one DFT bin over another, in dB."""
+    spectrum = amplitudes(samples)
+    for index in (wanted_bin, unwanted_bin):
+        if not 0 < index < spectrum.size:
+            raise MeasureError(f"bin {index} lies outside the {spectrum.size} bins of the record")
+    if spectrum[unwanted_bin] <= 0:
+        raise MeasureError(f"bin {unwanted_bin} is empty")
+    return 20 * math.log10(spectrum[wanted_bin] / spectrum[unwanted_bin])
+
+
+def alias_bin(frequency, rate, count):
+    """The DFT bin that a tone lands in after sampling `count` points at `rate`."""
+    folded = abs(frequency - rate * round(frequency / rate))
+    index = folded * count / rate
+    if abs(index - round(index)) > 1e-6:
+        raise MeasureError(f"{frequency:g} Hz does not fall on a bin of {count} samples at {rate:g} S/s")
+    return round(index)
+
+
+def band_rms(frequency, density, low, high):
+    """rms over low to high of a noise density in V/rtHz, by the trapezoid rule on its square."""
+    frequency, density = numpy.asarray(frequency, float), numpy.asarray(density, float)
+    if frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies must rise")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {low:g} Hz to {high:g} Hz lies outside the analysis ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    if numpy.any(density < 0) or not numpy.all(numpy.isfinite(density)):
+        raise MeasureError("noise density holds negative values or values that are not numbers")
+    grid = numpy.unique(numpy.concatenate([[low, high], frequency[(frequency > low) & (frequency < high)]]))
+    power = numpy.interp(grid, frequency, density ** 2)
+    return math.sqrt(numpy.trapezoid(power, grid))
+
+
+def folded_rms(frequency, density, rate, low, high):
+    """rms in low to high after sampling at `rate`, every frequency folded onto its alias."""
+    frequency, density = numpy.asarray(frequency, float), numpy.asarray(density, float)
+    band_rms(frequency, density, frequency[0], frequency[-1])
+    # Split each interval finely enough that its alias moves by a small part of the band
+    step = min((high - low) / 200, rate / 400)
+    grid = numpy.unique(numpy.concatenate([frequency, numpy.arange(frequency[0], frequency[-1], step)]))
+    power = numpy.interp(grid, frequency, density ** 2)
+    middle = (grid[:-1] + grid[1:]) / 2
+    width = numpy.diff(grid)
+    aliases = numpy.abs(middle - rate * numpy.round(middle / rate))
+    inside = (aliases >= low) & (aliases <= high)
+    share = (power[:-1] + power[1:]) / 2 * width
+    return math.sqrt(share[inside].sum())

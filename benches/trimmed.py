@@ -1,0 +1,327 @@
+"""Trim search at 27 C and 3.3 V, then the corner's own AC, noise or supply run"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+SEARCH_TEMP, SEARCH_SUPPLY = 27, 3.3
+TARGET_HZ = 8000
+NOMINAL_CODE = 7
+BAND = (20, 20e3)
+FOLD_TOP = 10e6
+# The largest noise contributions printed to the log
+LISTED = 8
+
+CIRCUIT = """
+.param code={nominal} supply={supply} ripple=0
+.temp {temp}
+
+* filter from 1 kOhm, quiet mid-rail, trim pins at VDD levels
+Vsupply VDD 0 dc {{supply}} ac {{ripple}}
+Vclock_supply VDDCLK 0 {{supply}}
+Vsignal source 0 dc {{supply/2}} ac {{1-ripple}}
+Rsource source IN 1k
+Xfeed VMID 0 vmid_feed level={{supply/2}}
+Xcode TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 trim_drive code={{code}}
+Xfilter IN OUT VMID TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf
+
+* Start Newton near mid-rail, because the operating point of a mismatch sample can wander off to
+* a false solution held up by junction breakdown
+.nodeset v(OUT)={{supply/2}} v(Xfilter.VMB)={{supply/2}} v(Xfilter.VBP)={{supply-1.1}}
+.nodeset v(Xfilter.Xcore.N1)={{supply/2}} v(Xfilter.Xcore.N2)={{supply/2}} v(Xfilter.Xcore.N3)={{supply/2}} v(Xfilter.Xcore.INN)={{supply/2}}
+
+* ADC switch held closed, as while it tracks
+Vclock CLK 0 {{supply}}
+Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
+"""
+
+# f3db falls as the code rises, so bisect for the last code at or above the target and
+# compare it with the next one. Every step is one AC run of the same sample.
+SEARCH = """
+let lo = 0
+let hi = 15
+let f3_lo = -1
+let f3_hi = -1
+let runs = 0
+let searching = 1
+while searching > 0
+  let trial = -1
+  if hi - lo > 1
+    let trial = floor((lo + hi) / 2)
+  else
+    if f3_lo < 0
+      let trial = lo
+    else
+      if f3_hi < 0
+        let trial = hi
+      else
+        let searching = 0
+      end
+    end
+  end
+  if trial >= 0
+    alterparam code = $&trial
+    reset
+    ac dec 100 100 40k
+    let runs = runs + 1
+    let f3 = -1
+    meas ac g0 find vdb(OUT) at=100
+    let edge = g0 - 3
+    meas ac f3 when vdb(OUT)=edge fall=1
+    echo "search code $&trial f3db $&f3"
+    if f3 < 0
+      echo "search failed at code $&trial"
+      let searching = 0
+    end
+    if hi - lo > 1
+      if f3 >= {target}
+        let lo = trial
+        let f3_lo = f3
+      else
+        let hi = trial
+        let f3_hi = f3
+      end
+    else
+      if trial = lo
+        let f3_lo = f3
+      else
+        let f3_hi = f3
+      end
+    end
+  end
+end
+let chosen = hi
+if abs(f3_lo - {target}) <= abs(f3_hi - {target})
+  let chosen = lo
+end
+echo "chosen code $&chosen after $&runs runs"
+"""
+
+# Return to the corner's supply and temperature; reset restores the deck's .temp
+CORNER = """
+alterparam code = {code}
+alterparam supply = {supply}
+alterparam ripple = {ripple}
+reset
+option temp = {temp}
+"""
+
+CUTOFF = """
+ac dec 100 100 40k
+let f3 = -1
+meas ac g0 find vdb(OUT) at=100
+let edge = g0 - 3
+meas ac f3 when vdb(OUT)=edge fall=1
+echo "{label} f3db $&f3"
+"""
+
+NOISE = """
+ac dec 10 100 1k
+meas ac passband_db find vdb(OUT) at=100
+echo "passband gain $&passband_db dB"
+noise v(OUT) Vsignal dec 40 20 20k 1
+set filetype=ascii
+write band.raw
+noise v(OUT) Vsignal dec 40 20 10meg
+setplot previous
+wrdata spectrum.dat onoise_spectrum
+"""
+
+REJECTION = """
+ac dec 20 100 1meg
+meas ac gain_1k find vdb(OUT) at=1k
+meas ac gain_100k find vdb(OUT) at=100k
+echo "supply gain $&gain_1k dB at 1 kHz, $&gain_100k dB at 100 kHz"
+"""
+
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b|.*simulation\(s\) aborted|.*timestep too small|.*no such vector|"
+                    r".*is not a valid .* line, ignored|.*unable to open|.*undefined parameter|.*too (few|many) parameters|"
+                    r".*could not find a valid modelname|search failed)")
+
+
+class RunError(Exception):
+    """A simulation that failed or printed something that can't be read."""
+
+
+def environment_of(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"${name} is not set; run this through signoff or set it by hand")
+    return value
+
+
+def deck(mode, corner_supply, corner_temp):
+    lines = [f"* trim search and {mode} run",
+             f".include {environment_of('SIGNOFF_HEADER')}",
+             f".include {environment_of('SIGNOFF_NETLIST')}",
+             f".include {ROOT / 'circuits' / 'aaf.sp'}",
+             CIRCUIT.format(nominal=NOMINAL_CODE, supply=SEARCH_SUPPLY, temp=SEARCH_TEMP),
+             ".control", SEARCH.format(target=TARGET_HZ)]
+    ripple = 1 if mode == "psrr" else 0
+    lines.append(CORNER.format(code="$&chosen", supply=corner_supply, ripple=ripple, temp=corner_temp))
+    if mode == "trim":
+        lines.append(CUTOFF.format(label="trimmed"))
+        lines.append(CORNER.format(code=NOMINAL_CODE, supply=corner_supply, ripple=0, temp=corner_temp))
+        lines.append(CUTOFF.format(label="untrimmed"))
+    elif mode == "noise":
+        lines.append(NOISE)
+    else:
+        lines.append(REJECTION)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(text, folder, name):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    print(f"running ngspice on {path}", file=sys.stderr)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    trouble = [line.strip() for line in log.splitlines() if ERRORS.match(line)]
+    if done.returncode != 0 or trouble:
+        raise RunError(f"ngspice failed (exit {done.returncode}): {'; '.join(trouble[:3]) or 'see ' + name + '.log'}")
+    return log
+
+
+def number(log, pattern, what):
+    found = re.findall(pattern, log)
+    if len(found) != 1:
+        raise RunError(f"expected one line of {what} in the log, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RunError(f"{what} is {found[0]!r}, not a number") from None
+    if not math.isfinite(value):
+        raise RunError(f"{what} is {value}")
+    return value
+
+
+def search_result(log):
+    """The chosen code and the search's steps, checked against the bisection's rules."""
+    steps = [(int(float(code)), float(f3)) for code, f3 in re.findall(r"(?m)^search code (\S+) f3db (\S+)", log)]
+    chosen = re.findall(r"(?m)^chosen code (\S+) after (\S+) runs", log)
+    if not steps or len(chosen) != 1:
+        raise RunError("the log holds no finished trim search")
+    code, runs = int(float(chosen[0][0])), int(float(chosen[0][1]))
+    if runs != len(steps) or not 0 <= code <= 15:
+        raise RunError(f"the search chose code {code} after {runs} runs but logged {len(steps)}")
+    if any(f3 <= 0 for _, f3 in steps):
+        raise RunError("a search step found no -3 dB point")
+    return code, steps
+
+
+def contributions(path):
+    """Integrated output noise of each device, from the summary of an ngspice noise run."""
+    totals = read_raw(path)
+    if "onoise_total" not in totals:
+        raise RunError(f"{path} has no onoise_total")
+    names = [name for name in totals if name.startswith("onoise_total_n.")]
+    devices = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    # The summary's own per-device line does not match its sources for OSDI devices, so add the sources
+    power = {}
+    for name in names:
+        if name not in devices:
+            owner = max((device for device in devices if name.startswith(device + "_")), key=len, default=None)
+            if owner is None:
+                raise RunError(f"{path}: noise source {name} belongs to no device")
+            power[owner] = power.get(owner, 0) + totals[name] ** 2
+    return totals["onoise_total"], {name.removeprefix("onoise_total_n."): math.sqrt(value) for name, value in power.items()}
+
+
+def read_raw(path):
+    """{variable: value} of a one-point ascii raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: the noise run wrote no summary")
+    text = path.read_text()
+    header = re.search(r"(?ms)^Variables:\n(.*?)^Values:\n(.*)", text)
+    if not header:
+        raise RunError(f"{path}: not an ascii raw file")
+    names = [line.split("\t")[2] for line in header[1].splitlines() if line.strip()]
+    values = header[2].split()
+    if len(values) != len(names) + 1:
+        raise RunError(f"{path}: {len(names)} variables but {len(values) - 1} values")
+    table = {}
+    for name, value in zip(names, values[1:]):
+        table[re.sub(r"^v\((.*)\)$", r"\1", name)] = float(value)
+    return table
+
+
+def check_resistors(devices):
+    """Every rppd of the netlist must appear among the noise sources."""
+    netlist = Path(environment_of("SIGNOFF_NETLIST")).read_text().lower()
+    expected = 0
+    counts = {}
+    for cell in ("aaf_ladder", "aaf_divider", "aaf_opamp", "aaf_buffer", "aaf_bias", "aaf_trim"):
+        body = re.search(rf"(?ms)^\.subckt {cell}\b.*?^\.ends", netlist)
+        counts[cell] = len(re.findall(r"(?m)^x\S*\s.*\brppd\b", body[0])) if body else 0
+    # one instance of each cell in the filter
+    expected = sum(counts.values())
+    found = sum(1 for name in devices if re.search(r"\.nr\d*$", name))
+    if found != expected:
+        raise RunError(f"{found} poly resistors appear among the noise sources, but the netlist has {expected}")
+
+
+def noise_figures(folder, log):
+    passband = 10 ** (number(log, r"(?m)^passband gain (\S+) dB", "passband gain") / 20)
+    total, devices = contributions(folder / "band.raw")
+    check_resistors(devices)
+    if abs(math.sqrt(sum(value ** 2 for value in devices.values())) / total - 1) > 0.02:
+        raise RunError("the device contributions do not add up to the total output noise")
+    # units of one resistor or capacitor group add up as one part
+    parts = {}
+    for name, value in devices.items():
+        part = re.sub(r"_\d+(\.n\w+)$", r"\1", name)
+        parts[part] = parts.get(part, 0) + value ** 2
+    for name, value in sorted(parts.items(), key=lambda item: -item[1])[:LISTED]:
+        print(f"contribution {name}: {math.sqrt(value) / passband * 1e6:.3f} uVrms input-referred", file=sys.stderr)
+    frequency, (density,) = measure.read_wrdata(folder / "spectrum.dat", 1)
+    direct = measure.band_rms(frequency, density, *BAND)
+    folded = measure.folded_rms(frequency, density, measure.SAMPLE_RATE, *BAND)
+    print(f"band noise from the spectrum {direct / passband * 1e6:.3f} uVrms, from the summary {total / passband * 1e6:.3f}",
+          file=sys.stderr)
+    return {"input_uvrms": total / passband * 1e6, "folded_uvrms": folded / passband * 1e6, "passband_gain": passband}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("trim", "noise", "psrr"))
+    mode = parser.parse_args().mode
+    folder = Path(environment_of("SIGNOFF_DIR"))
+    supply, temp = float(environment_of("SIGNOFF_VDD")), float(environment_of("SIGNOFF_TEMP"))
+
+    log = simulate(deck(mode, supply, temp), folder, mode)
+    code, steps = search_result(log)
+    for step, f3 in steps:
+        print(f"search: code {step} gives {f3:.1f} Hz at {SEARCH_TEMP} C and {SEARCH_SUPPLY} V", file=sys.stderr)
+    figures = {"code": code, "ac_runs": len(steps)}
+
+    if mode == "trim":
+        figures["f3db_hz"] = number(log, r"(?m)^trimmed f3db (\S+)", "trimmed f3db")
+        figures["untrimmed_hz"] = number(log, r"(?m)^untrimmed f3db (\S+)", "untrimmed f3db")
+    elif mode == "noise":
+        figures |= noise_figures(folder, log)
+    else:
+        found = re.findall(r"(?m)^supply gain (\S+) dB at 1 kHz, (\S+) dB at 100 kHz", log)
+        if len(found) != 1:
+            raise RunError("the log holds no supply gain")
+        figures["psrr_1k_db"], figures["psrr_100k_db"] = (-float(value) for value in found[0])
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RunError, measure.MeasureError) as error:
+        sys.exit(f"trimmed: {error}")

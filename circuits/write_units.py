@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+"""Unit-cell netlists of the divider, ladder and trim bank"""
+
+import sys
+from pathlib import Path
+
+# Units
+CAP_SIDE = "40.83u"          # cap_cmim, 2.507 pF at tt
+LADDER_UNIT = "w=1u l=33.5u"  # rppd, 8.675 kOhm at tt
+DIVIDER_UNIT = "w=2u l=5.07u"  # rppd, 689.7 Ohm at tt
+
+# Ladder: R1 = 10, R2 = R3 = 18 units; fixed C1, C2, C3 = 96, 48, 24 units
+RESISTORS = (("R1", "IN", "N1", 10), ("R2", "N1", "N2", 18), ("R3", "N2", "N3", 18))
+FIXED_CAPS = (("C1", "N1", "VSS", 96), ("C2", "N2", "OUT", 48), ("C3", "N3", "VSS", 24))
+
+# Trim: per bit, C3 gets 2^bit units, C2 twice and C1 four times that
+BITS = 4
+
+# Switch per C3 unit; every group scales it with its unit count so Ron C stays equal
+NMOS_W, PMOS_W, SWITCH_L = 1.0, 2.0, 0.45
+
+# An off C1 or C3 plate would float on leakage alone, so a small NMOS ties it to VSS
+TIE_W = 1.0
+DIFFUSION = 0.6
+
+HEADER = "* {title}\n* Written by circuits/write_units.py; edit that script, not this file.\n"
+
+
+def mos(name, drain, gate, source, bulk, model, width, length=SWITCH_L):
+    fingers = max(1, round(width / 4.0))
+    finger = width / fingers
+    # fingers + 1 diffusion strips, shared between source and drain
+    strips = (fingers + 1) / 2
+    area = strips * finger * DIFFUSION
+    perimeter = strips * 2 * (finger + DIFFUSION)
+    return (f"X{name} {drain} {gate} {source} {bulk} {model} w={width:g}u l={length:g}u ng={fingers} "
+            f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u")
+
+
+def gate(name, a, b, on, off, units, scale):
+    """Transmission gate between a and b, on while net `on` is high."""
+    return [mos(f"{name}n", a, on, b, "VSS", "sg13_hv_nmos", NMOS_W * units * scale),
+            mos(f"{name}p", a, off, b, "VDD", "sg13_hv_pmos", PMOS_W * units * scale)]
+
+
+def units(prefix, top, bottom, count):
+    return [f"X{prefix}_{index} {top} {bottom} cap_cmim w={CAP_SIDE} l={CAP_SIDE}" for index in range(count)]
+
+
+def ladder():
+    lines = [HEADER.format(title="Tapered RC ladder"), ".subckt aaf_ladder IN N1 N2 N3 OUT VSS", ""]
+    for name, first, last, count in RESISTORS:
+        lines.append(f"* {name}, {count} units in series")
+        nodes = [first] + [f"{name.lower()}_{index}" for index in range(1, count)] + [last]
+        lines += [f"X{name}_{index} {nodes[index]} {nodes[index + 1]} VSS rppd {LADDER_UNIT} b=0" for index in range(count)]
+        lines.append("")
+    for name, top, bottom, count in FIXED_CAPS:
+        lines.append(f"* {name} fixed part, {count} units, bottom plate on {bottom}")
+        lines += units(name, top, bottom, count)
+        lines.append("")
+    lines += ["* estimated wire loads, removed once drawn",
+              "Cwire_n1 N1 VSS 150f", "Cwire_n2 N2 VSS 150f", "Cwire_n3 N3 VSS 100f",
+              "* estimated bottom plate of C2 on OUT, removed once drawn",
+              "Cplate_out OUT VSS 530f", ".ends", ""]
+    return "\n".join(lines)
+
+
+def trim():
+    lines = [HEADER.format(title="Capacitor trim bank"), ".subckt aaf_trim N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS", ""]
+    for bit in range(BITS):
+        on, off, count = f"TRIM{bit}", f"trimb{bit}", 2 ** bit
+        lines += [f"* bit {bit}: inverter for the complementary gates",
+                  mos(f"inv{bit}n", off, on, "VSS", "VSS", "sg13_hv_nmos", 1.0),
+                  mos(f"inv{bit}p", off, on, "VDD", "VDD", "sg13_hv_pmos", 2.0), ""]
+
+        lines.append(f"* bit {bit}: C1 group, {4 * count} units, gate on the N1 side, plate tied to VSS while off")
+        lines += gate(f"s1_{bit}", "N1", f"c1_{bit}", on, off, count, 4)
+        lines.append(mos(f"t1_{bit}", f"c1_{bit}", off, "VSS", "VSS", "sg13_hv_nmos", TIE_W))
+        lines += units(f"C1_{bit}", f"c1_{bit}", "VSS", 4 * count)
+        lines.append(f"Cwire_c1_{bit} c1_{bit} VSS {10 * count}f")
+        lines.append("")
+
+        lines.append(f"* bit {bit}: C2 group, {2 * count} units, series gate to OUT, shunt to N2 while off")
+        lines += gate(f"s2_{bit}", "OUT", f"c2_{bit}", on, off, count, 2)
+        lines += gate(f"h2_{bit}", f"c2_{bit}", "N2", off, on, count, 1)
+        lines += units(f"C2_{bit}", "N2", f"c2_{bit}", 2 * count)
+        lines.append(f"Cplate_c2_{bit} c2_{bit} VSS {22 * count}f")
+        lines.append("")
+
+        lines.append(f"* bit {bit}: C3 group, {count} unit{'s' * (count > 1)}, gate on the N3 side, plate tied to VSS while off")
+        lines += gate(f"s3_{bit}", "N3", f"c3_{bit}", on, off, count, 1)
+        lines.append(mos(f"t3_{bit}", f"c3_{bit}", off, "VSS", "VSS", "sg13_hv_nmos", TIE_W))
+        lines += units(f"C3_{bit}", f"c3_{bit}", "VSS", count)
+        lines.append(f"Cwire_c3_{bit} c3_{bit} VSS {5 * count}f")
+        lines.append("")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def divider():
+    lines = [HEADER.format(title="Gain divider"), ".subckt aaf_divider OUT INN VMB VSS", ""]
+    # beta = 1 + 14/29 = 1.48276 from 43 equal units, interleaved when drawn
+    lines.append("* RF, 14 units from OUT to INN")
+    nodes = ["OUT"] + [f"rf_{index}" for index in range(1, 14)] + ["INN"]
+    lines += [f"XRF_{index} {nodes[index]} {nodes[index + 1]} VSS rppd {DIVIDER_UNIT} b=0" for index in range(14)]
+    lines.append("")
+    lines.append("* RG, 29 units from INN to VMB")
+    nodes = ["INN"] + [f"rg_{index}" for index in range(1, 29)] + ["VMB"]
+    lines += [f"XRG_{index} {nodes[index]} {nodes[index + 1]} VSS rppd {DIVIDER_UNIT} b=0" for index in range(29)]
+    lines += ["", "* estimated wire load, removed once drawn", "Cwire_inn INN VSS 30f", ".ends", ""]
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
+    for name, text in (("aaf_ladder", ladder()), ("aaf_trim", trim()), ("aaf_divider", divider())):
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix. All were met in schematic simulation with ngspice on the kit's models.
+
+Trim bank
+---------
+
+Floating switched plates
+   The operating point failed (gmin and source stepping both gave up) at every code with a C1 or C3 group switched off, and the AC run then gave a gain of -38 dB. The free plate of an off unit was tied to nothing but off switches, so its voltage rested on leakage alone. A small NMOS (1/0.45) now ties each off C1 and C3 plate to VSS, driven by the bit's inverter.
+
+Trim pins at -12.8 V in the benches
+   The testbench's trim driver gave a high bit as -12.8 V. ngspice pasted the brace expression for the bit into the B-source without parentheses, so the product with v(VDD) bound to the last term only. The bit expression is now bracketed.
+
+Operating point
+---------------
+
+False operating points of mismatch samples
+   Four of 16 mismatch samples of the trim search stopped with "timestep too small" at the operating point, with divider resistors far above their voltage range. Newton had wandered off to a solution held up by junction breakdown. The AC benches now set nodesets at mid-rail on OUT, VMB, N1 to N3 and INN, and VDD less 1.1 V on VBP, and all 16 samples converge.
+
+Buffer at ss_cold
+   At ss_cold with the bias at 3.8 uA, Newton settled on a solution with buffer nodes at 80 V to 114 V and -2 A of supply current, held up by the junction breakdown model. The buffer loop bench skips the direct Newton step (noopiter) and sets a nodeset on VMB, so gmin stepping finds the real point.
+
+Bias
+----
+
+Supply rejection of the plain beta multiplier
+   The unit current moved by 3.7 %/V of VDD, because the drain of the wide NMOS followed VDD and its DIBL changed the current. An NMOS cascode on the wide device, biased from a long diode, brought this to 0.45 %/V.
+
+First resistor length
+   A 46 um resistor gave 6.76 uA instead of 5 uA, because the current goes roughly as R to the power -1.4 here, not as 1/R. The resistor was lengthened to 55.5 um once the cascode was in.
+
+Start-up keeper current
+   A single 0.3/10 keeper carries about 3 uA at full gate drive, and four in series still 0.76 uA. Twelve in series hold the keeper near 0.25 uA.
+
+Filter amplifier
+----------------
+
+Input noise of the first cut
+   With 600 um2 of gate per input device and single 10/10 NMOS loads, the amplifier gave 2.96 uVrms from 20 Hz to 20 kHz, with the loads' flicker the largest share. The pair was enlarged to 3200 um2 a device and each load became two 20/10 devices in series.
+
+DC gain at ff_hot with three-device load stacks
+   With three 8/10 devices in each load, the DC gain fell to 59 dB at ff_hot, because node X sits at the output device's gate voltage (about 0.65 V) and pushed the mirror output into triode. Two 20/10 devices a stack give 86.6 dB.
+
+Phase margin seen through an ideal break
+   An inductor break at INN drives the input from an ideal source and hid the large pair's gate capacitance against the 6.5 kOhm divider. It read 85 degrees where the double-injection probe reads 76 degrees. Every loop figure now comes from the double-injection probe.
+
+Loop probe sign
+   The first current-injection term had the wrong sign. A loop of known gain, broken at a point with finite impedance on both sides, showed it.
+
+Mid-rail buffer
+---------------
+
+Input pair in strong inversion
+   A 50/10 PMOS at 5 uA gave 22 nV/rtHz of white noise a device. The pair is now 1000/2 (gm 118 uS).
+
+Buffer flicker noise
+   With 10/10 NMOS loads the buffer gave 3.35 uVrms, because the loads' flicker matched the pair's. Three 30/10 devices in series a side bring it to 2.73 uVrms.
+
+Buffer phase margin
+   The larger mirror gates cost about 7 degrees. Raising the nulling resistor from 11 to 19 squares gained 10 degrees back.
+
+Flicker coefficient
+   A 500 um2 sg13_hv PMOS at 5 uA measured about 9.7e-10 V2 um2 at 1 Hz, against the 3.7e-10 the budget assumed. Both input pairs are therefore several times larger in area than the budget planned.
