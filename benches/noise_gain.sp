@@ -30,6 +30,7 @@ ac dec 100 10 1meg
 let noise_gain = mag(v(OUT))
 meas ac dc_noise_gain find noise_gain at=10
 meas ac peak_noise_gain max noise_gain
-meas ac peak_hz when noise_gain=peak_noise_gain
+let slope = deriv(noise_gain)
+meas ac peak_hz when slope=0 fall=1
 .endc
 .end

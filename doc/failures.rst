@@ -12,6 +12,12 @@ Floating switched plates
 Trim pins at -12.8 V in the benches
    The testbench's trim driver gave a high bit as -12.8 V. ngspice pasted the brace expression for the bit into the B-source without parentheses, so the product with v(VDD) bound to the last term only. The bit expression is now bracketed.
 
+Benches
+-------
+
+THD read too early
+   The thd bench read -69.35 dBc at ss_cold and code 15 against the -70 dBc limit, although the amplifier's own distortion was 20 dB lower. The record started 0.5 ms after the tone, and with the corner at 5.2 kHz the start of the tone had not died away. Replacing each group of trim switches by linear resistors changed nothing, which ruled the switches out. The bench now settles for 1 ms and reads -77.4 dBc there.
+
 Operating point
 ---------------
 

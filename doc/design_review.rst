@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. The table keeps each finding with the run or test that covers it and its result. Every result is from the schematic, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Result
+   * - R1
+     - Noise in series with the amplifier input reaches OUT through the noise gain G = beta D0/D, 1.48 at DC and 5.39 at 7.8 kHz, so 1 nV/rtHz counts as 0.36 uV, not 0.14 uV. With RG of 50 kOhm the total was 20.2 uVrms at tt.
+     - high
+     - Budget through G. RG 20.0 kOhm and RF 9.66 kOhm, amplifier and buffer sized for their shares after G, VMID feed decoupled.
+     - noise bench at ss_cold and 85 C with the largest contributions; noise_gain bench; test of the 0.36 uV integral
+     - Noise gain 1.48 at DC, peak 5.31 at 7.65 kHz at tt (code 7, corner at 7.83 kHz). Noise 17.26 uVrms at ss_cold and 85 C against 20. Largest shares there: R3 13.1, R2 7.3, R1 4.0, input pair 3.6 and 3.4, RF 3.5, RG 2.4 uVrms. The 0.36 uV test passes.
+   * - R2
+     - The sg13_hv PMOS flicker fills the amplifier's share with the planned 40/2 pair, and 20/2 NMOS loads add 11 to 21 uV.
+     - high
+     - Input pair of at least 600 um2 a device in weak inversion, long NMOS loads with gm at most 0.3 of the pair's. The flicker coefficient measured here was 9.7e-10 V2 um2 at 1 Hz, so the pair grew to 3200 um2 a device and each load to two 20/10 devices in series (gm 0.19 of the pair's).
+     - the same noise runs at tt and at ss_cold, 85 C
+     - Input pair 3.0 and 2.9 uVrms at tt, 3.6 and 3.4 uVrms at ss_cold and 85 C. No NMOS load is among the eight largest shares. The amplifier alone gives 2.07 uVrms at its input from 20 Hz to 20 kHz at tt, against the block target of 1.7 uVrms, but its share after G stays under the 5 uV budget.
+   * - R3
+     - 273 MIM units make 456,000 um2, over the 174,800 um2 that MIM.gR recommends per chip. Less capacitance gives about 22 uV of ladder noise.
+     - high
+     - None that keeps the noise limit. The core is sized for noise, and MIM.gR stays open.
+     - the layout script's MIM total and the drawn core's DRC run
+     - Not run, because the core is not drawn yet. On the pending list.
+   * - R4
+     - Broadband noise at OUT above 32 kHz folds into the 64 kS/s samples, so the samples carry more noise than .noise reports.
+     - medium
+     - Gain-bandwidth kept to 1 to 2 MHz, lower RF and RG, and the noise bench prints a folded estimate beside the .noise figure.
+     - folded_uvrms of the noise bench at every corner; test of the folding with white noise and with narrow bands
+     - Folded estimate 25.0 to 29.9 uVrms over the three corners and temperatures, against 13.1 to 17.3 uVrms from .noise. The specification sets no limit on it. The folding tests pass.
+   * - R5
+     - The bench switch's charge injection varies with the signal, so THD read from the held samples counts the switch.
+     - medium
+     - THD is read from v(OUT) at the end of each track phase, with the switch still loading OUT, and the held samples' THD is printed beside it. The bench switch is small (1/0.45 and 3/0.45). A DC run of it at ss_cold gave at most 3.7 kOhm from 0.9 V to 2.1 V, so Ron times 4 pF is 15 ns.
+     - thd bench, both figures; test that drives the bench switch from an ideal filter
+     - Worst THD -77.4 dBc at ss_cold and code 15, held samples -75.8 dBc there. The bench switch alone gives -79.0 dBc on the held samples at tt.
+   * - R6
+     - An exhaustive trim search at 28 places makes about 450 AC runs, and 48 THD transients take 16 to 48 CPU minutes.
+     - medium
+     - Bisection inside one ngspice session with alterparam. THD step and tolerance set once against an ideal sine, with a floor of -90 dBc or lower.
+     - ac_runs of the trim, noise and psrr benches; the THD floor test; the CI time
+     - Four AC runs a search at every corner and sample. Step floor -155 dBc. The whole run took 4 min 19 s on 8 cores (31 CPU minutes). The run pinned to 2 cores is not done yet.
+   * - R7
+     - Holding beta's error under 0.3 % at 8 kHz needs 3.95 MHz, not the 2 MHz of the plan.
+     - low
+     - The error is in quadrature, so the plan asks for 1 to 2 MHz with a corner shift under 0.2 %.
+     - gbw_hz of the loop bench at every corner; untrimmed_hz against the model's ideal-amplifier figure
+     - Gain-bandwidth 1.26 MHz at tt, 1.08 MHz at ss_cold and 1.48 MHz at ff_hot. The comparison with the model waits for the model.
+   * - S1
+     - The TRIM pins drive switch gates at VDD levels, so a high pin carries VDD ripple into N1 and N3 through gate capacitance, which a psrr bench with quiet trim sources at code 7 cannot see.
+     - medium
+     - The psrr bench now searches the code for the corner's process, and its trim driver puts each high pin on the rippled VDD. The switches are 1/0.45 NMOS and 2/0.45 PMOS a C3 unit, so the path is small.
+     - psrr bench at every corner; a single AC run at ff_hot, code 14, with the high pins rippled and quiet
+     - Rejection at 1 kHz 67.3 to 69.0 dB over the corners. At ff_hot and code 14 the rippled pins gave 76.4 dB and quiet pins 75.6 dB, so the path moves the figure by less than 1 dB.
+   * - S2
+     - The plan's 0.5 ms of settling before the THD record is too short at ss_cold and code 15, where the corner falls to 5.2 kHz and the start of the tone still showed at -69 dBc.
+     - medium
+     - The thd bench settles for 1 ms. Precharging the ladder did not help, because the start of the tone dominates.
+     - thd bench at ss_cold, code 15, read after 0.5, 1.0 and 1.5 ms
+     - -69.35 dBc after 0.5 ms, -77.42 after 1.0 ms and -77.44 after 1.5 ms.
+
+The review also checked the design values, the ladder noise, the trim range, the input headroom, the THD settling time, the supply path through the trim bank, overload recovery and the function row at ff_hot with code 7. The simulations agree on the ladder noise (13.6 uVrms from R1 to R3 at tt against 13.7 planned) and on the trim range (codes 1 and 13 at the extreme corners). The settling time did not hold (S2). The function row at ff_hot gave 37.3 dB against 35 dB, a thin margin as the review expected. Overload recovery has not been simulated.
