@@ -1,6 +1,5 @@
 """Alias rejection from the held samples of the function bench"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,8 +11,7 @@ START, COUNT = 1.0e-3, 64
 TONE, INTERFERER = 1e3, 40e3
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     time, (_, held) = measure.read_wrdata(folder / "function.dat", 2)
     samples = measure.sample(time, held, measure.hold_ends(START, COUNT))
     wanted = measure.alias_bin(TONE, measure.SAMPLE_RATE, COUNT)
@@ -23,7 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"function: {error}")
+    measure.run_post("function", main)

@@ -1,6 +1,8 @@
 """Filter measurements on ngspice output"""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy
@@ -127,3 +129,11 @@ def folded_rms(frequency, density, rate, low, high):
     inside = (aliases >= low) & (aliases <= high)
     share = (power[:-1] + power[1:]) / 2 * width
     return math.sqrt(share[inside].sum())
+
+
+def run_post(name, main):
+    """Run a post script on the bench's run folder; a measurement that can't be made fails it with its reason."""
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")

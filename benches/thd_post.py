@@ -1,6 +1,5 @@
 """THD of the filter output and of the held samples"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,8 +11,7 @@ import measure
 START, COUNT, CYCLES = 1.0e-3, 64, 1
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     time, (output, held) = measure.read_wrdata(folder / "thd.dat", 2)
     tracked = measure.sample(time, output, measure.track_ends(START, COUNT))
     samples = measure.sample(time, held, measure.hold_ends(START, COUNT))
@@ -23,7 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        sys.exit(f"thd: {error}")
+    measure.run_post("thd", main)
