@@ -229,6 +229,8 @@ def contributions(path):
     # The summary's own per-device line does not match its sources for OSDI devices, so add the sources
     power = {}
     for name in names:
+        if not totals[name] >= 0:
+            raise RunError(f"{path}: noise source {name} gives {totals[name]}, which is not a noise")
         if name not in devices:
             owner = max((device for device in devices if name.startswith(device + "_")), key=len, default=None)
             if owner is None:
@@ -259,13 +261,13 @@ def read_raw(path):
 def check_resistors(devices):
     """Every rppd of the netlist must appear among the noise sources."""
     netlist = Path(environment_of("SIGNOFF_NETLIST")).read_text().lower()
+    # the filter holds one instance of each cell
     expected = 0
-    counts = {}
     for cell in ("aaf_ladder", "aaf_divider", "aaf_opamp", "aaf_buffer", "aaf_bias", "aaf_trim"):
         body = re.search(rf"(?ms)^\.subckt {cell}\b.*?^\.ends", netlist)
-        counts[cell] = len(re.findall(r"(?m)^x\S*\s.*\brppd\b", body[0])) if body else 0
-    # one instance of each cell in the filter
-    expected = sum(counts.values())
+        if not body:
+            raise RunError(f"the netlist has no subcircuit {cell}")
+        expected += len(re.findall(r"(?m)^x\S*\s.*\brppd\b", body[0]))
     found = sum(1 for name in devices if re.search(r"\.nr\d*$", name))
     if found != expected:
         raise RunError(f"{found} poly resistors appear among the noise sources, but the netlist has {expected}")

@@ -3,11 +3,10 @@ import re
 import subprocess
 import sys
 
-import pytest
 
 from conftest import ROOT
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice")
 
 
 def thd_deck_around_ideal_filter():
@@ -22,8 +21,8 @@ def thd_deck_around_ideal_filter():
     return "\n".join([title, *header, body])
 
 
-@pytest.mark.skipif(not os.path.isdir(KIT), reason="the kit's ngspice models are not installed")
 def test_thd_floor_of_bench_and_switch(tmp_path):
+    assert os.path.isdir(KIT), "the kit's ngspice models are not under PDK_ROOT"
     (tmp_path / "floor.sp").write_text(thd_deck_around_ideal_filter())
     osdi = sorted(os.listdir(os.path.join(KIT, "osdi")))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {KIT}/osdi/{name}\n" for name in osdi))
