@@ -3,7 +3,6 @@ import re
 import subprocess
 import sys
 
-
 from conftest import ROOT
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice")
