@@ -61,3 +61,10 @@ def test_truncated_noise_summary_fails(tmp_path):
     (tmp_path / "cut.raw").write_text(text[: text.rindex("\t3.0e-06")])
     with pytest.raises(trimmed.RunError, match="variables but"):
         trimmed.contributions(tmp_path / "cut.raw")
+
+
+def test_search_takes_the_higher_code_when_it_is_nearer(tmp_path):
+    # code 9 gives about 8200 Hz and code 10 about 7960 Hz
+    code, _ = search(tmp_path, 58.82e-12)
+    assert cutoff(9, 58.82e-12) > 8150 and abs(cutoff(10, 58.82e-12) - 8000) < 60
+    assert code == 10

@@ -53,7 +53,7 @@ Each block is one file in `circuits/`. The divider, ladder and trim bank are reg
 
 | Cell | Ports | Contents |
 |---|---|---|
-| aaf_bias | VDD VSS VBP | beta-multiplier reference with an rppd resistor and a cascode, start-up that turns off |
+| aaf_bias | VDD VSS VBP | beta-multiplier reference with an rppd resistor and a cascode, and a start-up whose injector turns off (a keeper of about 0.25 uA stays on) |
 | aaf_opamp | INP INN OUT VBP VDD VSS | PMOS-input two-stage Miller amplifier, 3200 um2 input devices, 23 pF Miller capacitor in four MIM devices |
 | aaf_buffer | IN OUT VBP VDD VSS | two-stage unity-gain buffer of VMID |
 | aaf_divider | OUT INN VMB VSS | RF 14 and RG 29 units of 690 Ohm |
@@ -62,7 +62,7 @@ Each block is one file in `circuits/`. The divider, ladder and trim bank are reg
 | aaf_core | IN OUT VMB VBP TRIM0..3 VDD VSS | amplifier, divider, ladder and trim |
 | aaf | IN OUT VMID TRIM0..3 VDD VSS | core, bias and buffer |
 
-The divider has a VSS port that the plan did not give it, because each rppd has a substrate terminal that must be tied.
+Every current in the amplifier and the buffer is a copy of the bias unit, which the startup bench measured at 5.01 uA at tt, 3.88 uA at ss_cold and 6.64 uA at ff_hot. The output stages therefore run at 50 uA (amplifier) and 40 uA (buffer) at tt, and about 23 % less at ss_cold. The divider has a VSS port that the plan did not give it, because each rppd has a substrate terminal that must be tied.
 
 ## Using the IP
 
