@@ -49,7 +49,4 @@ XRG_25 rg_25 rg_26 VSS rppd w=2u l=5.07u b=0
 XRG_26 rg_26 rg_27 VSS rppd w=2u l=5.07u b=0
 XRG_27 rg_27 rg_28 VSS rppd w=2u l=5.07u b=0
 XRG_28 rg_28 VMB VSS rppd w=2u l=5.07u b=0
-
-* estimated wire load, removed once drawn
-Cwire_inn INN VSS 30f
 .ends

@@ -229,10 +229,4 @@ XC3_21 N3 VSS cap_cmim w=40.83u l=40.83u
 XC3_22 N3 VSS cap_cmim w=40.83u l=40.83u
 XC3_23 N3 VSS cap_cmim w=40.83u l=40.83u
 
-* estimated wire loads, removed once drawn
-Cwire_n1 N1 VSS 150f
-Cwire_n2 N2 VSS 150f
-Cwire_n3 N3 VSS 100f
-* estimated bottom plate of C2 on OUT, removed once drawn
-Cplate_out OUT VSS 530f
 .ends

@@ -29,10 +29,4 @@ XCC2 Z OUT cap_cmim w=62.5u l=62.5u
 XCC3 Z OUT cap_cmim w=62.5u l=62.5u
 XCC4 Z OUT cap_cmim w=62.5u l=62.5u
 
-* estimated wire loads, removed once the block is drawn
-Cwire_tail TAIL VSS 40f
-Cwire_x X VSS 20f
-Cwire_d D VSS 20f
-Cwire_z Z VSS 20f
-Cwire_out OUT VSS 30f
 .ends

@@ -15,7 +15,6 @@ XC1_0_0 c1_0 VSS cap_cmim w=40.83u l=40.83u
 XC1_0_1 c1_0 VSS cap_cmim w=40.83u l=40.83u
 XC1_0_2 c1_0 VSS cap_cmim w=40.83u l=40.83u
 XC1_0_3 c1_0 VSS cap_cmim w=40.83u l=40.83u
-Cwire_c1_0 c1_0 VSS 10f
 
 * bit 0: C2 group, 2 units, series gate to OUT, shunt to N2 while off
 Xs2_0n OUT TRIM0 c2_0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
@@ -24,14 +23,12 @@ Xh2_0n c2_0 trimb0 N2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u
 Xh2_0p c2_0 TRIM0 N2 VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 XC2_0_0 N2 c2_0 cap_cmim w=40.83u l=40.83u
 XC2_0_1 N2 c2_0 cap_cmim w=40.83u l=40.83u
-Cplate_c2_0 c2_0 VSS 22f
 
 * bit 0: C3 group, 1 unit, gate on the N3 side, plate tied to VSS while off
 Xs3_0n N3 TRIM0 c3_0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
 Xs3_0p N3 trimb0 c3_0 VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
 Xt3_0 c3_0 trimb0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XC3_0_0 c3_0 VSS cap_cmim w=40.83u l=40.83u
-Cwire_c3_0 c3_0 VSS 5f
 
 * bit 1: inverter for the complementary gates
 Xinv1n trimb1 TRIM1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
@@ -49,7 +46,6 @@ XC1_1_4 c1_1 VSS cap_cmim w=40.83u l=40.83u
 XC1_1_5 c1_1 VSS cap_cmim w=40.83u l=40.83u
 XC1_1_6 c1_1 VSS cap_cmim w=40.83u l=40.83u
 XC1_1_7 c1_1 VSS cap_cmim w=40.83u l=40.83u
-Cwire_c1_1 c1_1 VSS 20f
 
 * bit 1: C2 group, 4 units, series gate to OUT, shunt to N2 while off
 Xs2_1n OUT TRIM1 c2_1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
@@ -60,7 +56,6 @@ XC2_1_0 N2 c2_1 cap_cmim w=40.83u l=40.83u
 XC2_1_1 N2 c2_1 cap_cmim w=40.83u l=40.83u
 XC2_1_2 N2 c2_1 cap_cmim w=40.83u l=40.83u
 XC2_1_3 N2 c2_1 cap_cmim w=40.83u l=40.83u
-Cplate_c2_1 c2_1 VSS 44f
 
 * bit 1: C3 group, 2 units, gate on the N3 side, plate tied to VSS while off
 Xs3_1n N3 TRIM1 c3_1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
@@ -68,7 +63,6 @@ Xs3_1p N3 trimb1 c3_1 VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u
 Xt3_1 c3_1 trimb1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
 XC3_1_0 c3_1 VSS cap_cmim w=40.83u l=40.83u
 XC3_1_1 c3_1 VSS cap_cmim w=40.83u l=40.83u
-Cwire_c3_1 c3_1 VSS 10f
 
 * bit 2: inverter for the complementary gates
 Xinv2n trimb2 TRIM2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
@@ -94,7 +88,6 @@ XC1_2_12 c1_2 VSS cap_cmim w=40.83u l=40.83u
 XC1_2_13 c1_2 VSS cap_cmim w=40.83u l=40.83u
 XC1_2_14 c1_2 VSS cap_cmim w=40.83u l=40.83u
 XC1_2_15 c1_2 VSS cap_cmim w=40.83u l=40.83u
-Cwire_c1_2 c1_2 VSS 40f
 
 * bit 2: C2 group, 8 units, series gate to OUT, shunt to N2 while off
 Xs2_2n OUT TRIM2 c2_2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
@@ -109,7 +102,6 @@ XC2_2_4 N2 c2_2 cap_cmim w=40.83u l=40.83u
 XC2_2_5 N2 c2_2 cap_cmim w=40.83u l=40.83u
 XC2_2_6 N2 c2_2 cap_cmim w=40.83u l=40.83u
 XC2_2_7 N2 c2_2 cap_cmim w=40.83u l=40.83u
-Cplate_c2_2 c2_2 VSS 88f
 
 * bit 2: C3 group, 4 units, gate on the N3 side, plate tied to VSS while off
 Xs3_2n N3 TRIM2 c3_2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
@@ -119,7 +111,6 @@ XC3_2_0 c3_2 VSS cap_cmim w=40.83u l=40.83u
 XC3_2_1 c3_2 VSS cap_cmim w=40.83u l=40.83u
 XC3_2_2 c3_2 VSS cap_cmim w=40.83u l=40.83u
 XC3_2_3 c3_2 VSS cap_cmim w=40.83u l=40.83u
-Cwire_c3_2 c3_2 VSS 20f
 
 * bit 3: inverter for the complementary gates
 Xinv3n trimb3 TRIM3 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
@@ -161,7 +152,6 @@ XC1_3_28 c1_3 VSS cap_cmim w=40.83u l=40.83u
 XC1_3_29 c1_3 VSS cap_cmim w=40.83u l=40.83u
 XC1_3_30 c1_3 VSS cap_cmim w=40.83u l=40.83u
 XC1_3_31 c1_3 VSS cap_cmim w=40.83u l=40.83u
-Cwire_c1_3 c1_3 VSS 80f
 
 * bit 3: C2 group, 16 units, series gate to OUT, shunt to N2 while off
 Xs2_3n OUT TRIM3 c2_3 VSS sg13_hv_nmos w=16u l=0.45u ng=4 as=6p ad=6p ps=23u pd=23u
@@ -184,7 +174,6 @@ XC2_3_12 N2 c2_3 cap_cmim w=40.83u l=40.83u
 XC2_3_13 N2 c2_3 cap_cmim w=40.83u l=40.83u
 XC2_3_14 N2 c2_3 cap_cmim w=40.83u l=40.83u
 XC2_3_15 N2 c2_3 cap_cmim w=40.83u l=40.83u
-Cplate_c2_3 c2_3 VSS 176f
 
 * bit 3: C3 group, 8 units, gate on the N3 side, plate tied to VSS while off
 Xs3_3n N3 TRIM3 c3_3 VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
@@ -198,6 +187,5 @@ XC3_3_4 c3_3 VSS cap_cmim w=40.83u l=40.83u
 XC3_3_5 c3_3 VSS cap_cmim w=40.83u l=40.83u
 XC3_3_6 c3_3 VSS cap_cmim w=40.83u l=40.83u
 XC3_3_7 c3_3 VSS cap_cmim w=40.83u l=40.83u
-Cwire_c3_3 c3_3 VSS 40f
 
 .ends

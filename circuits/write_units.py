@@ -58,10 +58,7 @@ def ladder():
         lines.append(f"* {name} fixed part, {count} units, bottom plate on {bottom}")
         lines += units(name, top, bottom, count)
         lines.append("")
-    lines += ["* estimated wire loads, removed once drawn",
-              "Cwire_n1 N1 VSS 150f", "Cwire_n2 N2 VSS 150f", "Cwire_n3 N3 VSS 100f",
-              "* estimated bottom plate of C2 on OUT, removed once drawn",
-              "Cplate_out OUT VSS 530f", ".ends", ""]
+    lines += [".ends", ""]
     return "\n".join(lines)
 
 
@@ -77,21 +74,18 @@ def trim():
         lines += gate(f"s1_{bit}", "N1", f"c1_{bit}", on, off, count, 4)
         lines.append(mos(f"t1_{bit}", f"c1_{bit}", off, "VSS", "VSS", "sg13_hv_nmos", TIE_W))
         lines += units(f"C1_{bit}", f"c1_{bit}", "VSS", 4 * count)
-        lines.append(f"Cwire_c1_{bit} c1_{bit} VSS {10 * count}f")
         lines.append("")
 
         lines.append(f"* bit {bit}: C2 group, {2 * count} units, series gate to OUT, shunt to N2 while off")
         lines += gate(f"s2_{bit}", "OUT", f"c2_{bit}", on, off, count, 2)
         lines += gate(f"h2_{bit}", f"c2_{bit}", "N2", off, on, count, 1)
         lines += units(f"C2_{bit}", "N2", f"c2_{bit}", 2 * count)
-        lines.append(f"Cplate_c2_{bit} c2_{bit} VSS {22 * count}f")
         lines.append("")
 
         lines.append(f"* bit {bit}: C3 group, {count} unit{'s' * (count > 1)}, gate on the N3 side, plate tied to VSS while off")
         lines += gate(f"s3_{bit}", "N3", f"c3_{bit}", on, off, count, 1)
         lines.append(mos(f"t3_{bit}", f"c3_{bit}", off, "VSS", "VSS", "sg13_hv_nmos", TIE_W))
         lines += units(f"C3_{bit}", f"c3_{bit}", "VSS", count)
-        lines.append(f"Cwire_c3_{bit} c3_{bit} VSS {5 * count}f")
         lines.append("")
     lines += [".ends", ""]
     return "\n".join(lines)
@@ -107,7 +101,7 @@ def divider():
     lines.append("* RG, 29 units from INN to VMB")
     nodes = ["INN"] + [f"rg_{index}" for index in range(1, 29)] + ["VMB"]
     lines += [f"XRG_{index} {nodes[index]} {nodes[index + 1]} VSS rppd {DIVIDER_UNIT} b=0" for index in range(29)]
-    lines += ["", "* estimated wire load, removed once drawn", "Cwire_inn INN VSS 30f", ".ends", ""]
+    lines += [".ends", ""]
     return "\n".join(lines)
 
 
