@@ -149,6 +149,76 @@ class Mos:
         self.drawing.via(self.parent, "Metal1", top, middle - half, y1, middle + half, y2)
 
 
+# Capacitor arrays ---------------------------------------------------------------------------------
+
+UNIT_SIDE = 40.83
+UNIT_PITCH = 43.0
+TOP_STRIPE, TOP_STRIPE_PITCH = 2.0, 4.0
+BOTTOM_STRIPE, BOTTOM_STRIPE_PITCH = 1.0, 1.6
+TOP_BUS, BOTTOM_BUS = 3.0, 2.0
+
+
+def mim_array(d, cell, grid, x0, y0, order):
+    """Unit cmim array from grid[row][column] = (top net, bottom net), row 0 at the bottom.
+
+    Each column carries one TopMetal2 stripe for every top-plate net in it and one Metal4 stripe
+    for every bottom-plate net; a unit drops a via onto the stripe of its own net. The stripes run
+    down past the array onto horizontal buses, TopMetal1 for top plates and Metal3 for bottom
+    plates. Returns {net: (layer, y1, y2)} of the buses, which span the array's width from x0."""
+    unit = d.pcell("cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
+    rows, columns = len(grid), len(grid[0])
+    placed = {(row, column): nets for row, line in enumerate(grid) for column, nets in enumerate(line) if nets}
+    tops = [net for net in order if any(top == net for top, _ in placed.values())]
+    bottoms = [net for net in order if any(bottom == net for _, bottom in placed.values())]
+
+    # Metal3 buses of the bottom plates right under the array, TopMetal1 buses of the top plates
+    # below them, so a via stack from underneath to a top bus meets no Metal3 bus on its way
+    buses, y = {}, y0 - 1.0
+    for net in bottoms:
+        buses[net] = ("Metal3", y - BOTTOM_BUS, y)
+        y -= BOTTOM_BUS + 1.0
+    y -= 2.0
+    for net in tops:
+        buses[net] = ("TopMetal1", y - TOP_BUS, y)
+        y -= TOP_BUS + 2.0
+    width = columns * UNIT_PITCH
+
+    for layer, y1, y2 in buses.values():
+        d.box(cell, layer, x0, y1, x0 + width, y2)
+
+    for column in range(columns):
+        left = x0 + column * UNIT_PITCH
+        column_tops = [net for net in tops if any(placed.get((row, column), ("", ""))[0] == net for row in range(rows))]
+        column_bottoms = [net for net in bottoms if any(placed.get((row, column), ("", ""))[1] == net for row in range(rows))]
+        top_x = {net: left + 1.0 + index * TOP_STRIPE_PITCH for index, net in enumerate(column_tops)}
+        bottom_x = {net: left + 1.0 + index * BOTTOM_STRIPE_PITCH for index, net in enumerate(column_bottoms)}
+        if len(column_tops) * TOP_STRIPE_PITCH > UNIT_SIDE or len(column_bottoms) * BOTTOM_STRIPE_PITCH > UNIT_SIDE:
+            raise RuntimeError(f"column {column} holds too many nets for its stripes")
+        array_top = y0 + rows * UNIT_PITCH
+
+        # stripes down to the buses
+        for net, x in top_x.items():
+            d.box(cell, "TopMetal2", x, buses[net][1], x + TOP_STRIPE, array_top - 2.0)
+            d.via(cell, "TopMetal1", "TopMetal2", x, buses[net][1], x + TOP_STRIPE, buses[net][2])
+        for net, x in bottom_x.items():
+            d.box(cell, "Metal4", x, buses[net][1], x + BOTTOM_STRIPE, array_top - 2.0)
+            d.via(cell, "Metal3", "Metal4", x, buses[net][1], x + BOTTOM_STRIPE, buses[net][2])
+
+        # units and their drops
+        for row in range(rows):
+            if (row, column) not in placed:
+                continue
+            top, bottom = placed[row, column]
+            bottom_y = y0 + row * UNIT_PITCH
+            d.place(cell, unit, left, bottom_y)
+            middle = bottom_y + UNIT_SIDE / 2
+            x = top_x[top]
+            d.via(cell, "TopMetal1", "TopMetal2", x, middle - 5.0, x + TOP_STRIPE, middle + 5.0)
+            x = bottom_x[bottom]
+            d.via(cell, "Metal4", "Metal5", x, middle - 5.0, x + BOTTOM_STRIPE, middle + 5.0)
+    return buses
+
+
 # Leaves -------------------------------------------------------------------------------------------
 
 
