@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists function test unit signoff clean
+.PHONY: all netlists function crossings test unit signoff clean
 
 all: function
 
@@ -16,6 +16,10 @@ netlists:
 # whole filter from power-up at the typical corner
 function:
 	$(SIGNOFF) sim signoff/aaf.toml function --corner tt
+
+# block benches at the crossings of the supply, temperature and process ranges, outside CI
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml
 
 unit:
 	$(PYTHON) -m pytest -v tests
