@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists function crossings test unit signoff clean
+.PHONY: all netlists function crossings transients test unit signoff clean
 
 all: function
 
@@ -20,6 +20,12 @@ function:
 # block benches at the crossings of the supply, temperature and process ranges, outside CI
 crossings:
 	$(SIGNOFF) run crossings/crossings.toml
+
+# trim code step and overload recovery at the typical corner, for the datasheet
+transients:
+	$(SIGNOFF) sim characterisation/characterisation.toml code_step --corner tt
+	$(SIGNOFF) sim characterisation/characterisation.toml overload --corner tt
+	$(SIGNOFF) sim characterisation/characterisation.toml overload --corner tt --at amplitude=0.3
 
 unit:
 	$(PYTHON) -m pytest -v tests

@@ -68,4 +68,27 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - thd bench at ss_cold, code 15, read after 0.5, 1.0 and 1.5 ms
      - -69.35 dBc after 0.5 ms, -77.42 after 1.0 ms and -77.44 after 1.5 ms.
 
-The review also checked the design values, the ladder noise, the trim range, the input headroom, the THD settling time, the supply path through the trim bank, overload recovery and the function row at ff_hot with code 7. The simulations agree on the ladder noise (13.6 uVrms from R1 to R3 at tt against 13.7 planned) and on the trim range (codes 1 and 13 at the extreme corners). The settling time did not hold (S2). The function row at ff_hot gave 37.3 dB against 35 dB, a thin margin as the review expected. Overload recovery has not been simulated.
+The review also checked the design values, the ladder noise, the trim range, the input headroom, the THD settling time, the supply path through the trim bank, overload recovery and the function row at ff_hot with code 7. The simulations agree on the ladder noise (13.6 uVrms from R1 to R3 at tt against 13.7 planned) and on the trim range (codes 1 and 13 at the extreme corners). The settling time did not hold (S2). The function row at ff_hot gave 37.3 dB against 35 dB, a thin margin as the review expected. Overload recovery is given below.
+
+Mode changes and overload
+-------------------------
+
+Two transients were run once on the schematic at tt with `make transients` (benches code_step and overload, ADC switch held closed, input at mid-rail from 1 kOhm). The schematic had the estimated wires between the core's leaves and no wire loads inside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Figure
+     - Result
+   * - Trim code step from 0 to 15, all pins rising together in 20 ns
+     - dip of OUT, overshoot, settling to 10 mV and 1 mV
+     - 1269 mV, 142 mV, 256 us, 355 us
+   * - Burst of two 1 kHz periods at 1.5 V peak into IN, code 7
+     - swing of OUT, sag and rise of VMB, recovery to 10 mV and 1 mV after the burst
+     - 0.026 V to 3.100 V, 432 mV and 196 mV, 148 us and 238 us
+   * - The same burst at 0.3 V peak, for comparison
+     - recovery to 10 mV and 1 mV after the burst
+     - 45 us and 169 us
+
+The dip on a code step comes from the off units' plates, which rest near VSS and share their charge with N1, N2 and N3 when the switches close. The filter then settles with its own time constants. During the overload OUT clips at both rails, and VMB sags while the buffer's 40 uA class-A source is outrun by the divider's current. The overload adds about 80 us to the recovery of a signal within the full scale.
