@@ -1,4 +1,7 @@
 * Filter amplifier loop gain, Tian probe at its output
+* The bias and buffer are included here for the core's own configuration, which does not list them.
+.include ../circuits/aaf_bias.sp
+.include ../circuits/aaf_buffer.sp
 .param code=7 injection=1
 
 * supplies, quiet mid-rail, trim pins

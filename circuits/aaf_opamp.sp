@@ -7,8 +7,9 @@ XMTAIL TAIL VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=4 as=9p ad=6p ps=33.6u pd=22.
 * input pair, 3200 um2 each against flicker, W/L 800 for weak inversion
 * Each n-well is tied to TAIL rather than VDD. Without body effect the pair fits
 * at 3.0 V with the inputs at 1.905 V and still leaves the tail 0.4 V.
-XM1 X INP TAIL TAIL sg13_hv_pmos w=1600u l=2u ng=160 as=486p ad=480p ps=1717u pd=1696u
-XM2 D INN TAIL TAIL sg13_hv_pmos w=1600u l=2u ng=160 as=486p ad=480p ps=1717u pd=1696u
+* Drawn as eight 200/2 units a side with 20 um fingers, in common centroid.
+XM1 X INP TAIL TAIL sg13_hv_pmos w=1600u l=2u ng=80 as=492p ad=480p ps=1689u pd=1648u
+XM2 D INN TAIL TAIL sg13_hv_pmos w=1600u l=2u ng=80 as=492p ad=480p ps=1689u pd=1648u
 
 * mirror load, two 20/10 in series for gm near 0.2 of the pair's
 * A third device in each stack lowers the noise a little more but drops XM4 into

@@ -57,7 +57,7 @@ class Drawing:
         return cell
 
     def place(self, parent, child, x, y, rotation=0, mirror=False):
-        if child.name not in ("ptap1", "ntap1", "via_stack"):
+        if child.basic_name() not in ("ptap1", "ntap1", "via_stack"):
             self.devices += 1
         transform = pya.Trans(rotation, mirror, um(x), um(y))
         return parent.insert(pya.CellInstArray(child.cell_index(), transform))
