@@ -2,10 +2,13 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# the layout scripts need the klayout module and the kit's PCells
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LEAVES := aaf_opamp aaf_divider aaf_ladder aaf_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists function crossings transients test unit signoff clean
+.PHONY: all netlists layout plot function crossings transients test unit signoff clean
 
 all: function
 
@@ -13,8 +16,17 @@ all: function
 netlists:
 	$(PYTHON) circuits/write_units.py
 
+# drawn core leaves in build/gds, with the project's own rule measurements
+layout:
+	$(KLAYOUT_PYTHON) layout/aaf_core.py
+	$(KLAYOUT_PYTHON) layout/rules.py $(foreach cell,$(LEAVES),build/gds/$(cell).gds)
+
+# layout plot for the documents
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot.py
+
 # whole filter from power-up at the typical corner
-function:
+function: layout
 	$(SIGNOFF) sim signoff/aaf.toml function --corner tt
 
 # block benches at the crossings of the supply, temperature and process ranges, outside CI
@@ -38,7 +50,7 @@ signoff:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit signoff
+test: unit layout signoff
 
 clean:
 	rm -rf build spec

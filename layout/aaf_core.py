@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Drawn filter core"""
 
+import math
 import os
 import sys
+from collections import Counter
 from pathlib import Path
 
 KLAYOUT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -164,7 +166,8 @@ def mim_array(d, cell, grid, x0, y0, order):
     Each column carries one TopMetal2 stripe for every top-plate net in it and one Metal4 stripe
     for every bottom-plate net; a unit drops a via onto the stripe of its own net. The stripes run
     down past the array onto horizontal buses, TopMetal1 for top plates and Metal3 for bottom
-    plates. Returns {net: (layer, y1, y2)} of the buses, which span the array's width from x0."""
+    plates. Returns {net: (layer, y1, y2)} of the top-plate and of the bottom-plate buses, which
+    span the array's width from x0."""
     unit = d.pcell("cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
     rows, columns = len(grid), len(grid[0])
     placed = {(row, column): nets for row, line in enumerate(grid) for column, nets in enumerate(line) if nets}
@@ -173,17 +176,16 @@ def mim_array(d, cell, grid, x0, y0, order):
 
     # Metal3 buses of the bottom plates right under the array, TopMetal1 buses of the top plates
     # below them, so a via stack from underneath to a top bus meets no Metal3 bus on its way
-    buses, y = {}, y0 - 1.0
+    top_buses, bottom_buses, y = {}, {}, y0 - 1.0
     for net in bottoms:
-        buses[net] = ("Metal3", y - BOTTOM_BUS, y)
+        bottom_buses[net] = ("Metal3", y - BOTTOM_BUS, y)
         y -= BOTTOM_BUS + 1.0
     y -= 2.0
     for net in tops:
-        buses[net] = ("TopMetal1", y - TOP_BUS, y)
+        top_buses[net] = ("TopMetal1", y - TOP_BUS, y)
         y -= TOP_BUS + 2.0
     width = columns * UNIT_PITCH
-
-    for layer, y1, y2 in buses.values():
+    for layer, y1, y2 in list(top_buses.values()) + list(bottom_buses.values()):
         d.box(cell, layer, x0, y1, x0 + width, y2)
 
     for column in range(columns):
@@ -198,11 +200,13 @@ def mim_array(d, cell, grid, x0, y0, order):
 
         # stripes down to the buses
         for net, x in top_x.items():
-            d.box(cell, "TopMetal2", x, buses[net][1], x + TOP_STRIPE, array_top - 2.0)
-            d.via(cell, "TopMetal1", "TopMetal2", x, buses[net][1], x + TOP_STRIPE, buses[net][2])
+            _, y1, y2 = top_buses[net]
+            d.box(cell, "TopMetal2", x, y1, x + TOP_STRIPE, array_top - 2.0)
+            d.via(cell, "TopMetal1", "TopMetal2", x, y1, x + TOP_STRIPE, y2)
         for net, x in bottom_x.items():
-            d.box(cell, "Metal4", x, buses[net][1], x + BOTTOM_STRIPE, array_top - 2.0)
-            d.via(cell, "Metal3", "Metal4", x, buses[net][1], x + BOTTOM_STRIPE, buses[net][2])
+            _, y1, y2 = bottom_buses[net]
+            d.box(cell, "Metal4", x, y1, x + BOTTOM_STRIPE, array_top - 2.0)
+            d.via(cell, "Metal3", "Metal4", x, y1, x + BOTTOM_STRIPE, y2)
 
         # units and their drops
         for row in range(rows):
@@ -216,15 +220,695 @@ def mim_array(d, cell, grid, x0, y0, order):
             d.via(cell, "TopMetal1", "TopMetal2", x, middle - 5.0, x + TOP_STRIPE, middle + 5.0)
             x = bottom_x[bottom]
             d.via(cell, "Metal4", "Metal5", x, middle - 5.0, x + BOTTOM_STRIPE, middle + 5.0)
-    return buses
+    return top_buses, bottom_buses
 
 
-# Leaves -------------------------------------------------------------------------------------------
+# Filter amplifier ------------------------------------------------------------------------------
+
+AMP_PORTS = ["INP", "INN", "OUT", "VBP", "VDD", "VSS"]
+AMP_BUS = 1.0
+AMP_EDGE = 0.07
+
+# Each input device is eight units in a pattern that is point-symmetric about the array centre.
+PAIR_PATTERN = ["ABBA", "BAAB", "BAAB", "ABBA"]
+PAIR_DRAIN = {"A": "X", "B": "D"}
+PAIR_UNIT = dict(w=200, l=2, ng=10)
+PAIR_X, PAIR_Y = 3.5, 39.0
+PAIR_PITCH_X, PAIR_PITCH_Y = 28.1, 22.5
+PAIR_TRACKS = {"TAIL": (2.5, 4.0), "X": (8.5, 10.0), "D": (14.5, 16.0), "INP": (20.06, 20.66), "INN": (-0.66, -0.06)}
+
+# Each mirror device is two units, with the two stacks interleaved as ABBA in both rows.
+LOAD_UPPER = ["3A", "4A", "4A", "3A"]
+LOAD_LOWER = ["3B", "4B", "4B", "3B"]
+LOAD_X, LOAD_LOWER_Y, LOAD_UPPER_Y = 13.5, 13.5, 25.5
+LOAD_PITCH = 12.68
+UPPER_TRACKS = {"S3": (0.5, 1.5), "S4": (2.5, 3.5), "X": (4.5, 5.5), "D": (6.5, 7.5), "GATE": (10.06, 10.66)}
+LOWER_TRACKS = {"VSS": (1.0, 2.0), "S3": (4.5, 5.5), "S4": (6.5, 7.5), "OUT": (4.5, 5.5), "GATE": (-0.66, -0.06),
+                "GATE_TOP": (10.06, 10.66)}
+
+SUPPLY_X, SUPPLY_Y = 21.5, 2.5
+SUPPLY_TRACKS = {"VDD": (0.5, 1.5), "DRAIN": (3.0, 4.0), "GATE": (5.06, 5.66)}
+
+RESISTOR_X, RESISTOR_Y = 80.5, 14.0
+MIM_X, MIM_Y, MIM_SIDE, MIM_GAP = 117.6, 0.6, 62.5, 1.2
+
+AMP_COLUMNS = {"INP": 1.0, "INN": 3.5, "TAIL": 6.0, "VSS": 8.5, "D": 11.0, "VBP": 13.5, "VDD": 16.0,
+           "S3": 35.0, "S4": 39.7, "X": 63.7, "OUT": 77.0}
+
+
+class AmpColumns:
+    """Vertical Metal3 buses, each joined by Via2 to the Metal2 lines of its own net"""
+
+    def __init__(self, drawing, cell):
+        self.drawing, self.cell = drawing, cell
+        self.spans = {net: [] for net in AMP_COLUMNS}
+
+    def join(self, net, y1, y2):
+        x = AMP_COLUMNS[net]
+        self.drawing.via(self.cell, "Metal2", "Metal3", x, y1, x + AMP_BUS, y2)
+        self.spans[net] += [y1, y2]
+
+    def draw(self):
+        for net, spans in self.spans.items():
+            low = 0.0 if net in AMP_PORTS else min(spans)
+            self.drawing.box(self.cell, "Metal3", AMP_COLUMNS[net], low, AMP_COLUMNS[net] + AMP_BUS, max(spans))
+
+
+def right_edge(mos):
+    return mos.strips[-1][1] + AMP_EDGE
+
+
+def line(d, top, columns, net, x1, x2, y1, y2):
+    """Metal2 line joined to the column of its net"""
+    d.box(top, "Metal2", x1, y1, x2, y2)
+    columns.join(net, y1, y2)
+
+
+def draw_pair(d, top, columns):
+    for row, pattern in enumerate(PAIR_PATTERN):
+        y = PAIR_Y + row * PAIR_PITCH_Y
+
+        # place units
+        for column, kind in enumerate(pattern):
+            unit = Mos(d, top, "pmosHV", x=PAIR_X + column * PAIR_PITCH_X, y=y, **PAIR_UNIT)
+            d.via(top, "Metal1", "Metal2", *unit.gate_bar(top=kind == "A"))
+            drain = PAIR_TRACKS[PAIR_DRAIN[kind]]
+            for index in range(len(unit.strips)):
+                track = drain if index % 2 else PAIR_TRACKS["TAIL"]
+                unit.strip_via(index, y + track[0], y + track[1])
+
+        # tie well between units
+        # Every unit has a tap on both sides to keep its far corner within 20 um of one (LU.a).
+        for gap in range(len(pattern) + 1):
+            x = PAIR_X - 2.5 + gap * PAIR_PITCH_X
+            d.place(top, d.pcell("ntap1", w="1u", l="16u"), x, y + 2.0)
+            d.via(top, "Metal1", "Metal2", x + 0.08, y + PAIR_TRACKS["TAIL"][0], x + 0.92, y + PAIR_TRACKS["TAIL"][1])
+        right = x + 2.0
+
+        # run row lines
+        for net, (low, high) in PAIR_TRACKS.items():
+            line(d, top, columns, net, 0.0, right, y + low, y + high)
+
+    # draw tail well
+    d.box(top, "NWell", 0.0, PAIR_Y - 1.5, right, y + 21.5)
+
+
+def draw_loads(d, top, columns):
+    # place upper units
+    for column, name in enumerate(LOAD_UPPER):
+        y = LOAD_UPPER_Y
+        unit = Mos(d, top, "nmosHV", 10, 10, 1, LOAD_X + column * LOAD_PITCH, y)
+        d.via(top, "Metal1", "Metal2", *unit.gate_bar(top=True))
+        for index, net in enumerate(["S" + name[0], "D" if name[0] == "3" else "X"]):
+            unit.strip_via(index, y + UPPER_TRACKS[net][0], y + UPPER_TRACKS[net][1])
+
+    # place lower units
+    for column, name in enumerate(LOAD_LOWER):
+        y = LOAD_LOWER_Y
+        unit = Mos(d, top, "nmosHV", 10, 10, 1, LOAD_X + column * LOAD_PITCH, y)
+        d.via(top, "Metal1", "Metal2", *unit.gate_bar(top=False))
+        for index, net in enumerate(["S" + name[0], "VSS"]):
+            unit.strip_via(index, y + LOWER_TRACKS[net][0], y + LOWER_TRACKS[net][1])
+    right = right_edge(unit)
+
+    # run stack lines
+    for net in ("S3", "S4"):
+        for tracks, y in ((UPPER_TRACKS, LOAD_UPPER_Y), (LOWER_TRACKS, LOAD_LOWER_Y)):
+            line(d, top, columns, net, LOAD_X, right, y + tracks[net][0], y + tracks[net][1])
+
+    # run mirror lines
+    y = LOAD_UPPER_Y
+    line(d, top, columns, "D", AMP_COLUMNS["D"], right, y + UPPER_TRACKS["D"][0], y + UPPER_TRACKS["D"][1])
+    line(d, top, columns, "D", AMP_COLUMNS["D"], right, y + UPPER_TRACKS["GATE"][0], y + UPPER_TRACKS["GATE"][1])
+    line(d, top, columns, "X", LOAD_X, AMP_COLUMNS["X"] + AMP_BUS, y + UPPER_TRACKS["X"][0], y + UPPER_TRACKS["X"][1])
+    y = LOAD_LOWER_Y
+    line(d, top, columns, "D", AMP_COLUMNS["D"], right, y + LOWER_TRACKS["GATE"][0], y + LOWER_TRACKS["GATE"][1])
+
+    # tie substrate under mirror
+    y = LOAD_LOWER_Y - 3.0
+    d.place(top, d.pcell("ptap1", w=f"{right - LOAD_X:.2f}u", l="1u"), LOAD_X, y)
+    d.via(top, "Metal1", "Metal2", LOAD_X + 0.23, y + 0.03, right - 0.23, y + 0.97)
+    line(d, top, columns, "VSS", AMP_COLUMNS["VSS"], LOAD_X + 0.23, y + 0.03, y + 0.97)
+
+
+def draw_output(d, top, columns):
+    # place output device
+    x, y = AMP_COLUMNS["X"] + AMP_BUS + 1.5, LOAD_LOWER_Y
+    output = Mos(d, top, "nmosHV", 60, 1, 6, x, y)
+    d.via(top, "Metal1", "Metal2", *output.gate_bar(top=True))
+    for index in range(len(output.strips)):
+        track = LOWER_TRACKS["OUT" if index % 2 else "VSS"]
+        output.strip_via(index, y + track[0], y + track[1])
+    right = right_edge(output)
+
+    # run output lines
+    line(d, top, columns, "X", AMP_COLUMNS["X"], right, y + LOWER_TRACKS["GATE_TOP"][0], y + LOWER_TRACKS["GATE_TOP"][1])
+    line(d, top, columns, "VSS", AMP_COLUMNS["VSS"], right, y + LOWER_TRACKS["VSS"][0], y + LOWER_TRACKS["VSS"][1])
+    line(d, top, columns, "OUT", x, AMP_COLUMNS["OUT"] + AMP_BUS, y + LOWER_TRACKS["OUT"][0], y + LOWER_TRACKS["OUT"][1])
+
+    # place nulling resistor
+    d.place(top, d.pcell("rppd", w="1u", l="11u", b=0), RESISTOR_X, RESISTOR_Y)
+    x1, x2 = RESISTOR_X + 0.02, RESISTOR_X + 0.98
+    d.via(top, "Metal1", "Metal2", x1, RESISTOR_Y - 0.43, x2, RESISTOR_Y - 0.13)
+    line(d, top, columns, "X", AMP_COLUMNS["X"], x2, RESISTOR_Y - 0.63, RESISTOR_Y - 0.13)
+
+    # lift far end to TopMetal1
+    d.via(top, "Metal1", "Metal5", x1, RESISTOR_Y + 11.13, x2, RESISTOR_Y + 13.5)
+    d.via(top, "Metal5", "TopMetal1", RESISTOR_X - 0.5, RESISTOR_Y + 11.5, RESISTOR_X + 1.5, RESISTOR_Y + 13.5)
+    return RESISTOR_Y + 11.5, RESISTOR_Y + 13.5
+
+
+def draw_supply(d, top, columns):
+    # place tail and output sources
+    y = SUPPLY_Y
+    tail = Mos(d, top, "pmosHV", 20, 2, 4, SUPPLY_X, y)
+    source_x = right_edge(tail) + 4.0
+    source = Mos(d, top, "pmosHV", 50, 2, 10, source_x, y)
+    for device in (tail, source):
+        d.via(top, "Metal1", "Metal2", *device.gate_bar(top=True))
+        for index in range(len(device.strips)):
+            track = SUPPLY_TRACKS["DRAIN" if index % 2 else "VDD"]
+            device.strip_via(index, y + track[0], y + track[1])
+    right = right_edge(source)
+
+    # tie well to VDD
+    taps = [SUPPLY_X - 2.5, right_edge(tail) + 1.5, right + 1.5]
+    for x in taps:
+        d.place(top, d.pcell("ntap1", w="1u", l="5u"), x, y)
+        d.via(top, "Metal1", "Metal2", x + 0.08, y + SUPPLY_TRACKS["VDD"][0], x + 0.92, y + SUPPLY_TRACKS["VDD"][1])
+    d.box(top, "NWell", taps[0] - 1.0, y - 1.5, taps[-1] + 2.5, y + 6.5)
+
+    # run supply lines
+    for net, x1, x2, (low, high) in [("VDD", AMP_COLUMNS["VDD"], right, SUPPLY_TRACKS["VDD"]),
+                                     ("VBP", AMP_COLUMNS["VBP"], right, SUPPLY_TRACKS["GATE"]),
+                                     ("TAIL", AMP_COLUMNS["TAIL"], right_edge(tail), SUPPLY_TRACKS["DRAIN"]),
+                                     ("OUT", source_x, MIM_X - 2.4, SUPPLY_TRACKS["DRAIN"])]:
+        line(d, top, columns, net, x1, x2, y + low, y + high)
+    return y + SUPPLY_TRACKS["DRAIN"][0], y + SUPPLY_TRACKS["DRAIN"][1]
+
+
+def draw_capacitors(d, top, out_line, z_line):
+    # place Miller units
+    unit = d.pcell("cmim", w=f"{MIM_SIDE}u", l=f"{MIM_SIDE}u")
+    pitch = MIM_SIDE + MIM_GAP
+    for row in range(2):
+        for column in range(2):
+            d.place(top, unit, MIM_X + column * pitch, MIM_Y + row * pitch)
+
+    # bridge top plates
+    middle = MIM_SIDE / 2
+    for index in range(2):
+        x = MIM_X + index * pitch + middle
+        d.box(top, "TopMetal1", x - 5.0, MIM_Y + MIM_SIDE - 1.0, x + 5.0, MIM_Y + pitch + 1.0)
+        y = MIM_Y + index * pitch + middle
+        d.box(top, "TopMetal1", MIM_X + MIM_SIDE - 1.0, y - 5.0, MIM_X + pitch + 1.0, y + 5.0)
+
+    # join bottom plates to output
+    low, high = out_line
+    d.via(top, "Metal2", "Metal5", MIM_X - 3.6, low, MIM_X - 2.4, high)
+    d.box(top, "Metal5", MIM_X - 3.6, low, MIM_X - 0.4, high)
+
+    # join top plates to resistor
+    low, high = z_line
+    d.box(top, "TopMetal1", RESISTOR_X - 0.5, low, MIM_X + 1.4, high)
+
+
+def draw_opamp(drawing):
+    top = drawing.layout.create_cell("aaf_opamp")
+    columns = AmpColumns(drawing, top)
+    draw_pair(drawing, top, columns)
+    draw_loads(drawing, top, columns)
+    z_line = draw_output(drawing, top, columns)
+    out_line = draw_supply(drawing, top, columns)
+    draw_capacitors(drawing, top, out_line, z_line)
+    columns.draw()
+
+    # label ports at bottom edge
+    for net in AMP_PORTS:
+        drawing.label(top, "Metal3", net, AMP_COLUMNS[net] + AMP_BUS / 2, 0.5)
+    return top
+
+
+# Ladder and divider -------------------------------------------------------------------------------
+
+LADDER_UNIT = {"w": "1u", "l": "33.5u", "b": 0}
+DIVIDER_UNIT = {"w": "2u", "l": "5.07u", "b": 0}
+LADDER_PITCH = 2.0
+DIVIDER_PITCH = 3.0
+OTHER = {"top": "bottom", "bottom": "top"}
+
+# C1, C2 and C3 in 4:2:1, a palindrome so that a 3 column shift per row keeps the array point-symmetric
+CAP_SEQUENCE = [1, 2, 1, 3, 1, 2, 1]
+CAP_NETS = {1: ("N1", "VSS"), 2: ("N2", "OUT"), 3: ("N3", "VSS")}
+CAP_ROWS, CAP_COLUMNS = 12, 14
+
+
+class ResistorRow:
+    """A row of one rppd unit at a fixed pitch, every unit in the same orientation"""
+
+    def __init__(self, drawing, cell, params, x, y, pitch, count):
+        self.drawing, self.cell = drawing, cell
+        unit = drawing.pcell("rppd", **params)
+        self.bottom, self.top = sorted(drawing.shapes_of(unit, "Metal1"), key=lambda box: box[1])
+        self.xs = [x + index * pitch for index in range(count)]
+        self.y = y
+        for unit_x in self.xs:
+            drawing.place(cell, unit, unit_x, y)
+
+    def terminal(self, position, side):
+        x1, y1, x2, y2 = self.top if side == "top" else self.bottom
+        x = self.xs[position]
+        return (x + x1, self.y + y1, x + x2, self.y + y2)
+
+    def centre(self, position):
+        x1, _, x2, _ = self.terminal(position, "top")
+        return (x1 + x2) / 2
+
+    def link(self, first, second, side):
+        """Metal1 link between the terminals of two neighbouring units"""
+        x1, y1, _, y2 = self.terminal(min(first, second), side)
+        _, _, x2, _ = self.terminal(max(first, second), side)
+        self.drawing.box(self.cell, "Metal1", x1, y1, x2, y2)
+
+    def short(self, position, rail_y):
+        """Metal1 over a whole dummy, from the VSS rail to its far terminal"""
+        x1, _, x2, _ = self.terminal(position, "bottom")
+        _, _, _, top = self.terminal(position, "top")
+        self.drawing.box(self.cell, "Metal1", x1, rail_y, x2, top)
+
+    def riser(self, position, side, y, top="Metal2", half=0.4):
+        """Via from a terminal up to a metal, then a wire of that metal to height y"""
+        x1, y1, x2, y2 = self.terminal(position, side)
+        middle = (x1 + x2) / 2
+        self.drawing.via(self.cell, "Metal1", top, middle - half, y1, middle + half, y2)
+        self.drawing.box(self.cell, top, middle - half, min(y1, y), middle + half, max(y2, y))
+        return middle
+
+
+def series_links(chain, first_side="top"):
+    """Links along a chain of positions, alternately on the two ends of the units"""
+    side, links = first_side, []
+    for first, second in zip(chain, chain[1:]):
+        links.append((first, second, side))
+        side = OTHER[side]
+    return links
+
+
+def substrate_ties(drawing, cell, x1, x2, rail_y, step):
+    """VSS rail on Metal1 with a ptap1 every step under it"""
+    tie = drawing.pcell("ptap1", w="1u", l="1u")
+    drawing.box(cell, "Metal1", x1, rail_y, x2, rail_y + 1.0)
+    x = x1
+    while x + 1.0 <= x2:
+        drawing.place(cell, tie, x, rail_y - 0.7)
+        x += step
+
+
+def capacitor_grid():
+    """Fixed units point-symmetric about the centre, with a ring of VSS dummies"""
+    dummy = ("VSS", "VSS")
+    grid = [[dummy] * (CAP_COLUMNS + 2)]
+    for row in range(CAP_ROWS):
+        line = [CAP_NETS[CAP_SEQUENCE[(column + 3 * row + 1) % 7]] for column in range(CAP_COLUMNS)]
+        grid.append([dummy] + line + [dummy])
+    grid.append([dummy] * (CAP_COLUMNS + 2))
+    return grid
+
+
+def bus_to(drawing, row, position, side, bus):
+    """Metal2 riser from a terminal onto a bus under the array"""
+    layer, y1, y2 = bus
+    middle = row.riser(position, side, y2)
+    # Keep the stack 1.3 um wide, so that its via arrays stay at three columns (Vn.b1).
+    if layer == "TopMetal1":
+        drawing.via(row.cell, "Metal2", "TopMetal1", middle - 0.65, y1, middle + 0.65, y2)
+    else:
+        drawing.via(row.cell, "Metal2", layer, middle - 0.4, y1, middle + 0.4, y2)
+
+
+def draw_ladder(drawing):
+    d = drawing
+    cell = d.layout.create_cell("aaf_ladder")
+
+    # capacitor array and its buses
+    top_buses, bottom_buses = mim_array(d, cell, capacitor_grid(), 0, 0, ["N1", "N2", "N3", "VSS", "OUT"])
+    buses = {**bottom_buses, **top_buses}
+    width = (CAP_COLUMNS + 2) * UNIT_PITCH
+    lowest = min(y1 for _, y1, _ in buses.values())
+
+    # resistor strips with a dummy at each end
+    counts = {"R1": 10, "R2": 18, "R3": 18}
+    starts, total = {}, 0
+    for name, count in counts.items():
+        starts[name] = total + 1
+        total += count + 2
+    row_y = lowest - 40.0
+    row = ResistorRow(d, cell, LADDER_UNIT, 10.0, row_y, LADDER_PITCH, total)
+    rail_y = row_y - 2.5
+
+    # series links inside each strip
+    ends = {}
+    for name, count in counts.items():
+        units = list(range(starts[name], starts[name] + count))
+        links = series_links(units)
+        for first, second, side in links:
+            row.link(first, second, side)
+        ends[name] = (units[0], OTHER[links[0][2]]), (units[-1], OTHER[links[-1][2]])
+
+    # dummies shorted to the VSS rail, which rises to both ground buses of the array
+    substrate_ties(d, cell, row.xs[0] - 2.0, row.xs[-1] + 3.0, rail_y, 8.0)
+    dummies = [start + offset for name, start in starts.items() for offset in (-1, counts[name])]
+    for index, dummy in enumerate(dummies):
+        row.short(dummy, rail_y)
+        bus_to(d, row, dummy, "bottom", (top_buses if index % 2 == 0 else bottom_buses)["VSS"])
+
+    # strip ends onto the node buses
+    for name, end, node in (("R1", 1, "N1"), ("R2", 0, "N1"), ("R2", 1, "N2"), ("R3", 0, "N2"), ("R3", 1, "N3")):
+        position, side = ends[name][end]
+        bus_to(d, row, position, side, buses[node])
+
+    # input at the bottom edge, as far as possible from N3
+    edge = rail_y - 1.5
+    position, side = ends["R1"][0]
+    middle = row.riser(position, side, edge)
+    d.label(cell, "Metal2", "IN", middle, edge + 0.2)
+
+    # port labels at the right ends of the buses
+    for net, text in (("N1", "N1"), ("N2", "N2"), ("N3", "N3"), ("VSS", "VSS"), ("OUT", "OUT")):
+        layer, y1, y2 = top_buses[net] if net in top_buses else bottom_buses[net]
+        d.label(cell, layer, text, width - 1.5, (y1 + y2) / 2)
+    return cell
+
+
+def draw_divider(drawing):
+    d = drawing
+    cell = d.layout.create_cell("aaf_divider")
+
+    # RF and RG interleaved about the centre, a dummy at each end
+    half = ["G", "F", "G"] * 7
+    pattern = half + ["G"] + half[::-1]
+    row = ResistorRow(d, cell, DIVIDER_UNIT, 0.0, 0.0, DIVIDER_PITCH, len(pattern) + 2)
+    positions = {kind: [index + 1 for index, unit in enumerate(pattern) if unit == kind] for kind in "FG"}
+
+    # one chain from OUT through RF to INN, then through RG to VMB
+    chain = positions["F"][::-1] + positions["G"]
+    links = series_links(chain)
+    junction = len(positions["F"]) - 1
+
+    # neighbours by Metal1, the rest on two tracks per side
+    _, top_y1, _, top_y2 = row.terminal(0, "top")
+    _, bottom_y1, _, bottom_y2 = row.terminal(0, "bottom")
+    track_y = {
+        ("top", 0): ("Metal2", top_y2 + 0.8, top_y2 + 1.3),
+        ("top", 1): ("Metal3", top_y2 + 1.9, top_y2 + 2.4),
+        ("bottom", 0): ("Metal2", bottom_y1 - 1.3, bottom_y1 - 0.8),
+        ("bottom", 1): ("Metal3", bottom_y1 - 2.4, bottom_y1 - 1.9),
+    }
+    tracks = {"top": [[], []], "bottom": [[], []]}
+    for first, second, side in sorted(links, key=lambda link: min(link[:2])):
+        if abs(first - second) == 1:
+            row.link(first, second, side)
+            continue
+        left, right = sorted((first, second))
+        for index, track in enumerate(tracks[side]):
+            if not track or track[-1][1] < left:
+                track.append((left, right))
+                break
+        else:
+            raise RuntimeError(f"no free track for units {left} to {right}")
+        layer, y1, y2 = track_y[side, index]
+        for position in (left, right):
+            row.riser(position, side, y2 if side == "top" else y1, top=layer)
+        d.box(cell, layer, row.centre(left) - 0.4, y1, row.centre(right) + 0.4, y2)
+
+    # VSS rail with ties, dummies shorted to it
+    rail_y = bottom_y1 - 4.5
+    substrate_ties(d, cell, row.xs[0], row.xs[-1] + 2.0, rail_y, 8.0)
+    for dummy in (0, len(row.xs) - 1):
+        row.short(dummy, rail_y)
+    d.label(cell, "Metal1", "VSS", row.xs[0] + 0.5, rail_y + 0.5)
+
+    # ports on Metal4 out to the top and bottom edges
+    bottom_edge, top_edge = rail_y - 1.5, top_y2 + 3.5
+    ports = [
+        ("OUT", chain[0], OTHER[links[0][2]]),
+        ("INN", chain[junction + 1], links[junction][2]),
+        ("VMB", chain[-1], OTHER[links[-1][2]]),
+    ]
+    for text, position, side in ports:
+        edge = top_edge if side == "top" else bottom_edge
+        middle = row.riser(position, side, edge, top="Metal4")
+        d.label(cell, "Metal4", text, middle, edge - 0.2 if side == "top" else edge + 0.2)
+    return cell
+
+
+# Trim bank ----------------------------------------------------------------------------------------
+
+TRIM_SCHEMATIC = ROOT / "circuits" / "aaf_trim.sp"
+TRIM_BITS = 4
+TRIM_ROWS, TRIM_COLUMNS = 7, 15
+
+# Metal3 switch rails from the array down to the switches. Each local net of a bit
+# (TRIM, trimb) or of a group (its plate) keeps to one track shared with the other bits.
+TRIM_TRACKS = ["plate", "OUT", "N3", "N2", "N1", "VDD", "VSS", "trimb", "TRIM"]
+TRIM_GLOBAL_NETS = ["OUT", "N3", "N2", "N1", "VDD", "VSS"]
+RAIL_WIDTH, RAIL_PITCH = 1.0, 2.0
+TRIM_TAP = 0.3
+
+# The PMOS ThickGateOx reaches 0.62 um past the active area, so devices stand 2.5 um apart to keep
+# the 0.86 um of TGO.e between neighbours.
+TRIM_SPACING = 2.5
+
+# A riser 1.4 um wide holds one TopVia1 but at most three Via2 to Via4 columns, to avoid the wider
+# spacing of V2.b1 to V4.b1 for larger arrays.
+TRIM_RISER = 1.4
+
+
+def read_schematic(path=TRIM_SCHEMATIC):
+    """Switches by instance name, and the unit count of each plate group"""
+    switches, units = {}, Counter()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("X"):
+            continue
+        if fields[3] == "cap_cmim":
+            units[fields[1] if fields[1] != "N2" else fields[2]] += 1
+            continue
+        name, drain, gate, source, _, model = fields[:6]
+        values = dict(field.split("=") for field in fields[6:])
+        kind = "pmosHV" if "pmos" in model else "nmosHV"
+        w, l = (float(values[key].rstrip("u")) for key in ("w", "l"))
+        switches[name] = (drain, gate, source, kind, w, l, int(values.get("ng", 1)))
+    return switches, units
+
+
+def track_of(net):
+    if net in TRIM_GLOBAL_NETS:
+        return net
+    if net.startswith("TRIM"):
+        return "TRIM"
+    if net.startswith("trimb"):
+        return "trimb"
+    return "plate"
+
+
+def plate_nets(group):
+    """Top and bottom plate of a unit in the group"""
+    return ("N2", group) if group.startswith("c2") else (group, "VSS")
+
+
+def plate_grid(units):
+    """Point-symmetric map of the groups, grid[row][column], row 0 at the bottom"""
+    centre_row, centre_column = TRIM_ROWS // 2, TRIM_COLUMNS // 2
+    grid = [[None] * TRIM_COLUMNS for _ in range(TRIM_ROWS)]
+    grid[centre_row][centre_column] = "c3_0"
+    pairs = {group: (count - (group == "c3_0")) // 2 for group, count in units.items()}
+    pairs = {group: count for group, count in pairs.items() if count}
+
+    # Sort one half of the array by distance from the centre
+    half = [(row, column) for row in range(TRIM_ROWS) for column in range(TRIM_COLUMNS)
+            if row * TRIM_COLUMNS + column < centre_row * TRIM_COLUMNS + centre_column]
+    half.sort(key=lambda place: (math.hypot(place[0] - centre_row, place[1] - centre_column),
+                                 math.atan2(place[0] - centre_row, place[1] - centre_column)))
+
+    # Deal the pairs in proportion to the group sizes, so every group sees every radius
+    total = sum(pairs.values())
+    dealt = Counter()
+    for step, (row, column) in enumerate(half):
+        group = max(pairs, key=lambda name: (pairs[name] * (step + 0.5) / total - dealt[name], -pairs[name]))
+        dealt[group] += 1
+        grid[row][column] = group
+        grid[TRIM_ROWS - 1 - row][TRIM_COLUMNS - 1 - column] = group
+    return grid
+
+
+class SwitchRow:
+    """Switches side by side under the rails, each terminal on its own Metal2 tap"""
+
+    def __init__(self, drawing, cell, y, rail_top):
+        self.drawing, self.cell, self.y = drawing, cell, y
+        self.rails = {track: (rail_top - index * RAIL_PITCH - RAIL_WIDTH, rail_top - index * RAIL_PITCH)
+                      for index, track in enumerate(TRIM_TRACKS)}
+        self.taps = []
+
+    def tap(self, net, x, y, width=TRIM_TAP):
+        rail_bottom, rail_top = self.rails[track_of(net)]
+        self.drawing.box(self.cell, "Metal2", x, y, x + width, rail_top)
+        self.drawing.via(self.cell, "Metal2", "Metal3", x, rail_bottom, x + width, rail_top)
+        self.taps.append((net, x, x + width))
+
+    def mos(self, x, device):
+        """One switch at x; returns the right edge of its active area"""
+        drain, gate, source, kind, w, l, ng = device
+        d = self.drawing
+        mos = Mos(d, self.cell, kind, w, l, ng, x, self.y)
+
+        # Tap every finger strip
+        for index, (left, right) in enumerate(mos.strips):
+            mos.strip_via(index, self.y, self.y + mos.height)
+            self.tap(source if index % 2 == 0 else drain, (left + right) / 2 - TRIM_TAP / 2, self.y)
+
+        # Carry the gate bar past the last strip
+        _, bar_bottom, _, bar_top = mos.gate_bar(top=True)
+        gate_x = mos.strips[-1][1] + 0.45
+        d.box(self.cell, "Metal1", mos.gates[-1][0], bar_bottom, gate_x + TRIM_TAP, bar_top)
+        d.via(self.cell, "Metal1", "Metal2", gate_x, bar_bottom, gate_x + TRIM_TAP, bar_top)
+        self.tap(gate, gate_x, bar_bottom)
+        return mos.strips[-1][1] + 0.07
+
+    def well_tap(self, name, net, x):
+        d = self.drawing
+        d.place(self.cell, d.pcell(name, w="1u", l="1u"), x, self.y)
+        d.via(self.cell, "Metal1", "Metal2", x + 0.35, self.y + 0.2, x + 0.65, self.y + 0.8)
+        self.tap(net, x + 0.35, self.y + 0.2)
+        return x + 1.0
+
+    def cluster(self, x, devices):
+        """Substrate tie and NMOS, then the PMOS in one n-well with its ntap; returns the next free x"""
+        x = self.well_tap("ptap1", "VSS", x) + 1.5
+        for device in devices:
+            if device[3] == "nmosHV":
+                x = self.mos(x, device) + TRIM_SPACING
+
+        # Add the PMOS and their n-well
+        pmos = [device for device in devices if device[3] == "pmosHV"]
+        x += 1.0
+        well_left = x - 0.62
+        for device in pmos:
+            x = self.mos(x, device) + TRIM_SPACING
+        x = self.well_tap("ntap1", "VDD", x - 1.0)
+        height = max(w / ng for _, _, _, _, w, _, ng in pmos)
+        self.drawing.box(self.cell, "NWell", well_left, self.y - 0.62, x + 0.62, self.y + height + 0.62)
+        return x + 2.62
+
+    def draw_rails(self, left, right):
+        spans = {}
+        for net, x1, x2 in self.taps:
+            low, high = spans.get(net, (x1, x2))
+            spans[net] = (min(low, x1), max(high, x2))
+        for net, (x1, x2) in spans.items():
+            if net in TRIM_GLOBAL_NETS:
+                x1, x2 = left, right + 0.5
+            else:
+                x1, x2 = x1 - 0.5, x2 + 0.5
+            rail_bottom, rail_top = self.rails[track_of(net)]
+            self.drawing.box(self.cell, "Metal3", x1, rail_bottom, x2, rail_top)
+
+    def riser(self, net, x, bus):
+        """Wide Metal2 from the net's rail up to its array bus"""
+        layer, bus_bottom, bus_top = bus
+        rail_bottom, rail_top = self.rails[track_of(net)]
+        d = self.drawing
+        d.box(self.cell, "Metal2", x, rail_bottom, x + TRIM_RISER, bus_top)
+        d.via(self.cell, "Metal2", "Metal3", x, rail_bottom, x + TRIM_RISER, rail_top)
+        d.via(self.cell, "Metal2", layer, x, bus_bottom, x + TRIM_RISER, bus_top)
+        self.taps.append((net, x, x + TRIM_RISER))
+
+
+def draw_trim(drawing):
+    d = drawing
+    top = d.layout.create_cell("aaf_trim")
+    switches, units = read_schematic()
+
+    # Place the unit array with its Metal5 edge on x = 0
+    grid = [[plate_nets(group) for group in line] for line in plate_grid(units)]
+    order = ["VSS"] + [f"c2_{bit}" for bit in range(TRIM_BITS)]
+    order += [f"c{kind}_{bit}" for kind in (1, 3) for bit in range(TRIM_BITS)] + ["N2"]
+    top_buses, bottom_buses = mim_array(d, top, grid, 0.6, 0.0, order)
+    buses = {**top_buses, **bottom_buses}
+    lowest = min(y1 for _, y1, _ in buses.values())
+
+    # Set the rails under the buses
+    rail_top = lowest - 4.0
+    row_y = rail_top - len(TRIM_TRACKS) * RAIL_PITCH - 6.0
+    row = SwitchRow(d, top, row_y, rail_top)
+    bottom = row_y - 3.0
+
+    # Join VSS and N2 to their buses
+    x = 1.0
+    for net in ("VSS", "N2"):
+        row.riser(net, x, buses[net])
+        x += TRIM_RISER + 1.5
+
+    members = {1: ["Xs1_{}n", "Xt1_{}", "Xs1_{}p"],
+               2: ["Xs2_{}n", "Xh2_{}n", "Xs2_{}p", "Xh2_{}p"],
+               3: ["Xs3_{}n", "Xt3_{}", "Xs3_{}p"]}
+    for bit in range(TRIM_BITS):
+        # Bring the trim input to the lower edge
+        trim = f"TRIM{bit}"
+        d.box(top, "Metal2", x, bottom, x + TRIM_TAP, row_y)
+        row.tap(trim, x, row_y)
+        d.label(top, "Metal2", trim, x + TRIM_TAP / 2, bottom + 0.5)
+        x += 2.0
+
+        # Draw the inverter and the group switches
+        x = row.cluster(x, [switches[f"Xinv{bit}n"], switches[f"Xinv{bit}p"]])
+        for kind, names in members.items():
+            plate = f"c{kind}_{bit}"
+            row.riser(plate, x, buses[plate])
+            x = row.cluster(x + TRIM_RISER + 1.5, [switches[name.format(bit)] for name in names])
+
+    row.draw_rails(0.0, x)
+
+    # Label the rails at the left edge
+    for net in TRIM_GLOBAL_NETS:
+        rail_bottom, rail_top = row.rails[net]
+        d.label(top, "Metal3", net, 0.5, (rail_bottom + rail_top) / 2)
+    return top
+
+
+# Core -------------------------------------------------------------------------------------------
+
+LEAVES = (("aaf_opamp", "draw_opamp"), ("aaf_divider", "draw_divider"), ("aaf_ladder", "draw_ladder"),
+          ("aaf_trim", "draw_trim"))
+LEAF_GAP = 50.0
+
+
+def mim_area(drawing, cell):
+    return sum((x2 - x1) * (y2 - y1) for x1, y1, x2, y2 in drawing.shapes_of(cell, "MIM"))
+
+
+def device_count(cell):
+    return sum(1 for instance in cell.each_inst() if instance.cell.basic_name() not in ("ptap1", "ntap1", "via_stack"))
 
 
 def main():
     drawing = Drawing()
-    print("no leaf is drawn yet")
+    core = drawing.layout.create_cell("aaf_core")
+    x = 0.0
+    for name, function in LEAVES:
+        print(f"drawing {name}")
+        cell = globals()[function](drawing)
+        drawing.write(cell, OUTPUT / f"{name}.gds")
+        box = cell.dbbox()
+        print(f"{name}: {box.width():.1f} x {box.height():.1f} um, MIM {mim_area(drawing, cell):.0f} um2, "
+              f"{device_count(cell)} devices")
+
+        # Place the leaves side by side for the plot.
+        core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
+        x += box.width() + LEAF_GAP
+    drawing.write(core, OUTPUT / "aaf_core.gds")
+    print(f"aaf_core: MIM {mim_area(drawing, core):.0f} um2 in all")
 
 
 if __name__ == "__main__":
