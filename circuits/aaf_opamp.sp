@@ -5,7 +5,7 @@
 XMTAIL TAIL VBP VDD VDD sg13_hv_pmos w=20u l=2u ng=4 as=9p ad=6p ps=33.6u pd=22.4u
 
 * input pair, 3200 um2 each against flicker, W/L 800 for weak inversion
-* Each n-well is tied to TAIL rather than VDD. Without body effect the pair fits
+* The pair's n-well is tied to TAIL rather than VDD. Without body effect the pair fits
 * at 3.0 V with the inputs at 1.905 V and still leaves the tail 0.4 V.
 * Drawn as eight 200/2 units a side with 20 um fingers, in common centroid.
 XM1 X INP TAIL TAIL sg13_hv_pmos w=1600u l=2u ng=80 as=492p ad=480p ps=1689u pd=1648u

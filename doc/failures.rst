@@ -68,3 +68,27 @@ Buffer phase margin
 
 Flicker coefficient
    A 500 um2 sg13_hv PMOS at 5 uA measured about 9.7e-10 V2 um2 at 1 Hz, against the 3.7e-10 the budget assumed. Both input pairs are therefore several times larger in area than the budget planned.
+
+Layout
+------
+
+Thick-oxide spacing in the trim switch row
+   The first drawing of the switch row failed TGO.e in four places. The PMOS PCell draws ThickGateOx 0.62 um beyond its active area, so neighbours 2.0 um apart left a 0.76 um gap against the 0.86 um rule. The devices now stand 2.5 um apart.
+
+Large via arrays
+   Via stacks 1.6 um and 2 um wide put four columns of cuts on Via2 to Via4, which brings in the wider spacing of V2.b1 to V4.b1 for large arrays (several hundred errors in the trim bank and the ladder). The stacks are now 1.3 um to 1.4 um wide, three columns of cuts, which still holds one TopVia1.
+
+Ground on both plates of the ladder's dummies
+   The capacitor array first kept one bus a net, so the dummies' VSS, which sits on both plates, lost its Metal3 bottom-plate bus and left every column's Metal4 ground stripe without a bus. It was found by reading the script, before any check ran. The array now keeps one bus map for each plate.
+
+Substrate ties of the amplifier's mirror
+   The kit's LU.b check passes an N+ area that touches the 20 um reach of a tie anywhere, so it passed the amplifier. The project's own measurement, which takes every part of the area, found the upper row of the NMOS mirror 24 um from the tie strip below it. A tie now stands between every two mirror columns and at both ends, and the farthest N+ area lies 11.1 um from a tie. The first such ties overlapped the contacts of the strip below (ContBar errors) and stood just outside the loads' thick oxide (TGO.b). They now start 0.4 um above the strip, joined to it by Metal1, inside one ThickGateOx box over the mirror.
+
+Wide-line spacing measurement
+   The project's spacing measurement first reported no neighbour at all beside the ladder's Metal4 stripes. KLayout's separation check shields edges by default, and the wide lines, which are in both inputs of the check, hid each other. Shielding is now off in the measurement, and a test with two wide lines covers the case.
+
+MIM total over the listed cells
+   The kit's MIM.gR rule adds up the MIM of every cell that the core's configuration lists, because signoff checks them in one run. The amplifier's four Miller units (15,625 um2) are flagged with the ladder and the trim bank, though alone they are far under the total.
+
+Coupling between the ladder nodes
+   The first extraction of the ladder gave 0.71 pF from N2 to N3 and 0.46 pF from N1 to N3, mostly between the neighbouring TopMetal2 stripes that run the whole height of every column. N3 is the amplifier's input and the highest-impedance node. The stripes and buses are now ordered N1, N2, VSS, N3, so the ground stripe stands between N3 and the other nodes, and the coupling into N3 fell from 1.17 pF to 0.73 pF (N2 to N3 0.20 pF, N1 to N3 0.53 pF). The function row at ff_hot read 38.7 dB before and 38.9 dB after, against 35 dB.

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds"
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
@@ -350,6 +350,19 @@ def draw_loads(d, top, columns):
     d.via(top, "Metal1", "Metal2", LOAD_X + 0.23, y + 0.03, right - 0.23, y + 0.97)
     line(d, top, columns, "VSS", AMP_COLUMNS["VSS"], LOAD_X + 0.23, y + 0.03, y + 0.97)
 
+    # tie substrate between the columns
+    # The upper row's far corners lie 24 um from the strip below, so a tie stands in every gap
+    # and at both ends, its Metal1 joined to the strip. The ties sit inside the loads' thick
+    # oxide, which would otherwise end too close to them (TGO.b).
+    tie_bottom = y + 1.4
+    height = LOAD_UPPER_Y + 10.0 - tie_bottom
+    for column in range(len(LOAD_UPPER) + 1):
+        x = LOAD_X + column * LOAD_PITCH - 1.5
+        d.place(top, d.pcell("ptap1", w="1u", l=f"{height:.2f}u"), x, tie_bottom)
+        d.box(top, "Metal1", x + 0.08, y + 0.03, x + 0.92, tie_bottom + 0.5)
+    d.box(top, "Metal1", LOAD_X - 1.42, y + 0.03, x + 0.92, y + 0.97)
+    d.box(top, "ThickGateOx", LOAD_X - 1.77, y - 0.27, x + 1.27, LOAD_UPPER_Y + 10.52)
+
 
 def draw_output(d, top, columns):
     # place output device
@@ -551,7 +564,9 @@ def draw_ladder(drawing):
     cell = d.layout.create_cell("aaf_ladder")
 
     # capacitor array and its buses
-    top_buses, bottom_buses = mim_array(d, cell, capacitor_grid(), 0, 0, ["N1", "N2", "N3", "VSS", "OUT"])
+    # The order puts the VSS stripe and bus between N3 and the other nodes, which keeps the
+    # coupling into the amplifier's input low.
+    top_buses, bottom_buses = mim_array(d, cell, capacitor_grid(), 0, 0, ["N1", "N2", "VSS", "N3", "OUT"])
     buses = {**bottom_buses, **top_buses}
     width = (CAP_COLUMNS + 2) * UNIT_PITCH
     lowest = min(y1 for _, y1, _ in buses.values())

@@ -53,14 +53,15 @@ def region(layout, cell, layer):
 
 
 def tie_distance(layout, cell):
-    """Largest distance (um) of any N+ area outside an n-well from its nearest substrate tie, or None"""
+    """Largest distance (um) of any N+ area outside an n-well from its nearest substrate tie, and where, or None"""
     activ, select, well = (region(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
     exposed = activ - select - well
     ties = (activ & select) - well
     if exposed.is_empty():
         return None
+    centre = exposed.bbox().center()
     if ties.is_empty():
-        return math.inf
+        return math.inf, (centre.x * layout.dbu, centre.y * layout.dbu)
     dbu = layout.dbu
 
     # Bisect on the sizing of the ties, octagonal as in the kit's own deck.
@@ -68,14 +69,15 @@ def tie_distance(layout, cell):
     while not (exposed - ties.sized(round(high / dbu))).is_empty():
         low, high = high, high * 2
         if high > 1e4:
-            return math.inf
+            return math.inf, (centre.x * dbu, centre.y * dbu)
     while high - low > RESOLUTION:
         middle = (low + high) / 2
         if (exposed - ties.sized(round(middle / dbu))).is_empty():
             high = middle
         else:
             low = middle
-    return high
+    farthest = (exposed - ties.sized(round(low / dbu))).bbox().center()
+    return high, (farthest.x * dbu, farthest.y * dbu)
 
 
 def wide_space(layout, cell, metal, width, run, bound):
@@ -88,8 +90,9 @@ def wide_space(layout, cell, metal, width, run, bound):
     wide = shapes.sized(-half).sized(half)
     if wide.is_empty():
         return None
+    # Shielding is off, because with it a wide line that is also in `shapes` hides its wide neighbour.
     pairs = shapes.separation_check(wide, round(SEARCH * bound / dbu), False, db.Metrics.Projection, None,
-                                    round(run / dbu) + 1, None)
+                                    round(run / dbu) + 1, None, False)
     distances = [pair.distance() * dbu for pair in pairs.each()]
     return min(distances) if distances else None
 
@@ -99,14 +102,15 @@ def measure(path):
     name = cell.name
     report = {"cell": name}
 
-    distance = tie_distance(layout, cell)
-    report["tie"] = distance
-    if distance is None:
+    found = tie_distance(layout, cell)
+    report["tie"] = None if found is None else found[0]
+    if found is None:
         print(f"{name}: no N+ area outside an n-well")
     else:
+        distance, (x, y) = found
         verdict = "met" if distance <= TIE_REACH else "over the bound"
-        print(f"{name}: N+ area outside an n-well lies at most {distance:.3f} um from a substrate tie "
-              f"(LU.b bound {TIE_REACH:g} um, {verdict})")
+        print(f"{name}: N+ area outside an n-well lies at most {distance:.3f} um from a substrate tie, "
+              f"near ({x:.1f}, {y:.1f}) (LU.b bound {TIE_REACH:g} um, {verdict})")
 
     worst = None
     for metals, width, run, bound in WIDE_SPACE:

@@ -104,6 +104,12 @@ def test_runs_either_side_of_each_bound(tmp_path, metal, wide, space, short, lon
     assert "under the bound" not in done.stdout
 
 
+def test_two_wide_lines_see_each_other(tmp_path):
+    boxes = [(METAL["Metal2"], 0, 0, 1, 50), (METAL["Metal2"], 1.25, 0, 2.25, 50)]
+    done = run_lines(tmp_path, boxes)
+    assert figure(done.stdout, "wide_space_margin_um") == pytest.approx(0.01, abs=0.002)
+
+
 def test_narrow_lines_are_not_judged(tmp_path):
     done = run_lines(tmp_path, lines("Metal1", 0.3, 0.19, 5))
     assert "wide_space_margin_um: no wide line" in done.stdout
