@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. The table keeps each finding with the run or test that covers it and its result. Every result is from the schematic, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run.
+The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. A third review read the sections Layout and Model of the plan before the core was drawn and added cases L1 to L3, of which L3 belongs to the drawn core and L1 and L2 to the model. The table keeps each finding with the run or test that covers it and its result. The results of R1 to S2 are from the schematic before the core was drawn, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run. The results of R3 and L3 are from the drawn core, in the clean-clone run of `.ci/run` that the README reports, which also gives every row again on the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - high
      - None that keeps the noise limit. The core is sized for noise, and MIM.gR stays open.
      - the layout script's MIM total and the drawn core's DRC run
-     - Not run, because the core is not drawn yet. On the pending list.
+     - The drawn leaves hold 564,097 um2 of MIM (ladder 373,428 with its 56 dummies, trim bank 175,044, amplifier 15,625). The core's DRC run reports MIM.gR on the ladder, the trim bank and the amplifier, because the deck adds up the MIM of every listed cell, and no other error. On the pending list.
    * - R4
      - Broadband noise at OUT above 32 kHz folds into the 64 kS/s samples, so the samples carry more noise than .noise reports.
      - medium
@@ -61,6 +61,12 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - The psrr bench now searches the code for the corner's process, and its trim driver puts each high pin on the rippled VDD. The switches are 1/0.45 NMOS and 2/0.45 PMOS a C3 unit, so the path is small.
      - psrr bench at every corner; a single AC run at ff_hot, code 14, with the high pins rippled and quiet
      - Rejection at 1 kHz 67.3 to 69.0 dB over the corners. At ff_hot and code 14 the rippled pins gave 76.4 dB and quiet pins 75.6 dB, so the path moves the figure by less than 1 dB.
+   * - L3
+     - The core's own configuration lists only the four drawn leaves, so a copy of the loop bench stops on the bias and buffer, which it uses without including them. An ideal VBP or VMB source would break the rule against ideal sources between blocks.
+     - low
+     - benches/loop.sp includes the bias and buffer schematics itself. signoff drops those includes where a configuration lists the cells and keeps them where it does not, so one deck serves both configurations. The core's configuration includes benches/fixture.sp.
+     - core_loop_pm of `signoff run signoff/aaf_core.toml` at codes 0 and 15 at every corner, on the extracted leaves
+     - 75.9 and 75.0 degrees at tt, 77.8 and 76.9 at ss_cold, 73.1 and 72.0 at ff_hot, against 50.
    * - S2
      - The plan's 0.5 ms of settling before the THD record is too short at ss_cold and code 15, where the corner falls to 5.2 kHz and the start of the tone still showed at -69 dBc.
      - medium

@@ -2,7 +2,7 @@
 
 Kulla-taper is an anti-alias low-pass filter IP on IHP SG13G2 for the acoustic channel of a wearable digital stethoscope. It is a third-order Butterworth filter with its -3 dB corner at 8 kHz, and it drives the 4 pF sampling switch of a 64 kS/s SAR ADC that sits beside the chip's logic. The whole filter is one impedance-tapered class-4 (Sallen-Key) section around a single PMOS-input two-stage Miller amplifier. The ladder is tapered by capacitance (rho = 2, so C1 : C2 : C3 = 4 : 2 : 1), which gives the lowest ladder noise for its capacitor area and builds every capacitor from one 2.507 pF MIM unit. A 4-bit trim scales all three capacitors by the same fraction and recentres the corner against the kit's RC spread.
 
-The circuits are hand-written ngspice netlists on sg13_hv MOS, rppd resistors and cap_cmim capacitors. The core is not drawn yet, so every figure below is from the schematic.
+The circuits are hand-written ngspice netlists on sg13_hv MOS, rppd resistors and cap_cmim capacitors. The four leaves of the core (amplifier, divider, ladder and trim bank) are drawn by one KLayout script from the kit's PCells, and every row of the specification is simulated on their extracted netlists. The bias and the mid-rail buffer stay schematic.
 
 ## Block diagram
 
@@ -24,28 +24,31 @@ C2 returns from OUT to N2, which is the positive feedback of the class-4 section
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, simulated by `signoff run signoff/aaf.toml` (signoff 1.6c, ngspice 45) at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, res and cap wcs) and ff_hot (3.6 V, 85 C, res and cap bcs). The run ended SIGNOFF OPEN, with only the model row open. Mismatch figures are 16 fixed-seed samples at tt.
+Every figure below comes from `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml` (signoff 1.6c, ngspice 45), run by `.ci/run` on a clean clone. The amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), and the bias and buffer from their schematics. signoff labels the rows of the filter's configuration "met on the schematic" because two of its six cells are schematic. The core's own row is labelled "layout". The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, res and cap wcs) and ff_hot (3.6 V, 85 C, res and cap bcs). Mismatch figures are 16 fixed-seed samples at tt. Both runs ended SIGNOFF OPEN. The filter's only open row is the model's agreement, which has no bench yet. The core's only open item is MIM.gR.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| -3 dB frequency after trim (Hz) | 7680 to 8320 | 8084 (code 6) | 8075 (code 1) | 8002 (code 13) |
-| -3 dB frequency after trim, 16 mismatch samples (Hz) | 7680 to 8320 | 8061 to 8092 | | |
-| -3 dB frequency at code 7 (Hz) | reported | 7827 | 6531 | 9527 |
-| Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms) | 20 (stretch 14) | 13.8 / 15.0 / 16.5 | 14.4 / 15.7 / 17.3 | 13.1 / 14.3 / 15.7 |
-| Folded noise estimate in the 64 kS/s samples, at 27 C (uVrms) | none | 27.1 | 27.1 | 27.3 |
-| THD at 1 kHz and 1.2 Vpp out, worst code (dBc) | -70 | -85.4 | -77.4 | -90.5 |
-| THD of the held samples, worst code (dBc) | reported | -79.4 | -75.8 | -86.5 |
-| Rejection from VDD at 1 kHz (dB) | 55 | 68.3 | 69.0 | 67.3 |
-| Rejection from VDD at 1 kHz, 16 mismatch samples (dB) | 55 | 68.26 to 68.32 | | |
-| Rejection from VDD at 100 kHz (dB) | stretch 30 | 63.0 | 68.5 | 59.4 |
-| Amplifier loop phase margin, codes 0 and 15 (deg) | 50 | 78.8, 77.7 | 80.5, 79.5 | 76.1, 74.9 |
-| Amplifier gain-bandwidth in the filter (MHz) | 1 to 2 | 1.26 | 1.08 | 1.48 |
+| -3 dB frequency after trim (Hz) | 7680 to 8320 | 7880 (code 5) | 7880 (code 0) | 7831 (code 12) |
+| -3 dB frequency after trim, 16 mismatch samples (Hz) | 7680 to 8320 | 7869 to 8128 (codes 4 and 5) | | |
+| -3 dB frequency at code 7 (Hz) | reported | 7428 | 6226 | 8991 |
+| Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms) | 20 (stretch 14) | 13.4 / 14.6 / 16.0 | 14.0 / 15.3 / 16.7 | 12.7 / 13.9 / 15.3 |
+| Folded noise estimate in the 64 kS/s samples, at 27 C (uVrms) | none | 26.5 | 26.3 | 26.8 |
+| THD at 1 kHz and 1.2 Vpp out, worst code (dBc) | -70 | -87.6 | -79.8 | -92.0 |
+| THD of the held samples, worst code (dBc) | reported | -79.4 | -76.8 | -87.4 |
+| Rejection from VDD at 1 kHz (dB) | 55 | 69.2 | 70.1 | 67.9 |
+| Rejection from VDD at 1 kHz, 16 mismatch samples (dB) | 55 | 69.22 to 69.48 | | |
+| Rejection from VDD at 100 kHz (dB) | stretch 30 | 64.8 | 72.2 | 60.4 |
+| Amplifier loop phase margin, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 |
+| Amplifier gain-bandwidth in the filter (MHz) | 1 to 2 (plan) | 1.16 | 0.99 | 1.35 |
 | Buffer loop phase margin (deg) | 50 | 83.5 | 84.8 | 81.6 |
 | Bias current 50 us after a 2 us or 1000 us ramp (uA) | 1 | 5.01 | 3.88 | 6.64 |
 | Supply current (uA) | 200 | 131.6 | | |
-| Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB) | 35 | 42.5 | 47.2 | 37.3 |
+| Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB) | 35 | 44.3 | 49.5 | 38.9 |
+| Core loop phase margin on the core's own configuration, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 |
 
 The folded noise is an estimate from .noise of OUT up to 10 MHz, with every frequency folded onto its alias at 64 kS/s. ngspice has no periodic noise analysis and its devices are silent in transient. The figure has no limit in the specification, and you should budget for it at the chip level. The trim search took four AC runs at every corner.
+
+The drawn ladder adds about 1 pF from each of N1, N2 and N3 to VSS and 0.2 to 1.2 pF between the nodes, and the trim bank adds its own wiring, so the corner at code 7 fell by 5 % against the schematic (7428 Hz against 7827 Hz at tt) and the chosen codes moved down. At ss_cold the search now chooses code 0, the end of the trim range, and still lands at 7880 Hz. The gain-bandwidth at ss_cold, 0.99 MHz, lies just under the plan's 1 MHz, which moves f3db by about 0.2 %. The crossings of the supply, temperature and process ranges were run on the schematic before the core was drawn (`make crossings`, results in `doc/crossings.rst`), and every block met its rows there.
 
 ## Blocks
 
@@ -59,8 +62,10 @@ Each block is one file in `circuits/`. The divider, ladder and trim bank are reg
 | aaf_divider | OUT INN VMB VSS | RF 14 and RG 29 units of 690 Ohm |
 | aaf_ladder | IN N1 N2 N3 OUT VSS | R1 10, R2 and R3 18 units of 8.675 kOhm, fixed 96, 48 and 24 units of C1, C2, C3 |
 | aaf_trim | N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS | binary groups of switched units, transmission gates, one inverter a bit |
-| aaf_core | IN OUT VMB VBP TRIM0..3 VDD VSS | amplifier, divider, ladder and trim |
+| aaf_core | IN OUT VMB VBP TRIM0..3 VDD VSS | amplifier, divider, ladder and trim, with estimated wires between them |
 | aaf | IN OUT VMID TRIM0..3 VDD VSS | core, bias and buffer |
+
+The amplifier, divider, ladder and trim bank are drawn. Their areas from signoff's LVS check are 31,283 um2, 2,074 um2, 462,347 um2 and 252,707 um2. The bias and the buffer are not drawn.
 
 Every current in the amplifier and the buffer is a copy of the bias unit, which the startup bench measured at 5.01 uA at tt, 3.88 uA at ss_cold and 6.64 uA at ff_hot. The output stages therefore run at 50 uA (amplifier) and 40 uA (buffer) at tt, and about 23 % less at ss_cold. The divider has a VSS port that the plan did not give it, because each rppd has a substrate terminal that must be tied.
 
@@ -74,20 +79,34 @@ Every current in the amplifier and the buffer is a copy of the bias unit, which 
 | OUT | output | VMID plus or minus 0.6 V full scale, to the ADC switch |
 | TRIM0..TRIM3 | input | static code at VDD levels, TRIM0 the LSB; code 0 gives the smallest capacitors and the highest corner |
 
-C3 holds (24 + code) units, C2 twice and C1 four times that. Choose the code at 27 C and 3.3 V for the die's process, as the trim bench does by bisection: the nearest code to 8 kHz was 6 at tt, 1 at ss_cold and 13 at ff_hot. A code change is a mode change, and the filter settles from it.
+C3 holds (24 + code) units, C2 twice and C1 four times that. Choose the code at 27 C and 3.3 V for the die's process, as the trim bench does by bisection. On the extracted core the nearest code to 8 kHz was 5 at tt, 0 at ss_cold and 12 at ff_hot. A code change is a mode change, and the filter settles from it.
 
-The core uses 273 MIM units, 684 pF and 0.456 mm2 of MIM before spacing. That is 2.6 times the kit's recommended MIM total per chip (rule MIM.gR), because the noise row cannot be met with less capacitance.
+The core uses 273 MIM units (684 pF), and the ladder's ring of 56 dummy units brings the drawn MIM to 564,097 um2: 373,428 um2 in the ladder, 175,044 um2 in the trim bank and 15,625 um2 in the amplifier. That is 3.2 times the kit's recommended MIM total per chip (rule MIM.gR, 174,800 um2), because the noise row cannot be met with less capacitance. The integrator of the chip must allow for it.
+
+## Layout
+
+`layout/aaf_core.py` draws the four leaves from the kit's PCells into `build/gds/` and places them side by side in `aaf_core.gds` for the plot below. The ladder's 168 fixed units share one centroid in a 12 by 14 array with a ring of dummies tied to VSS. The trim bank's 105 units form a 15 by 7 array that is point-symmetric about bit 0's C3 unit. The amplifier's input pair is eight 200/2 units a side in common centroid, in one n-well on TAIL, and the divider interleaves RF and RG in one row. Every unit capacitor drops a via onto a stripe of its own net over its column, and the stripes run down to horizontal buses under the array. The ground stripe stands between N3 and the other ladder nodes.
+
+![Drawn core: amplifier, divider, ladder and trim bank from left to right](doc/layout.png)
+
+The plot is generated by `layout/plot.py` (`make plot`) from the GDS that `make layout` builds.
+
+Every leaf passes the kit's DRC with no error but MIM.gR, and LVS matches. `layout/rules.py` measures two of the kit's rules on the drawn leaves itself, as a check for these notes and not as a replacement for the DRC. In the run above the farthest N+ area outside an n-well lay 12.07 um from a substrate tie (trim bank) against 20 um (LU.b), and the smallest space beside a wide line was 0.60 um on Metal4 against 0.24 um.
 
 ## Building and testing
 
-You need ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice 45, KLayout with its Python module (`$PYTHON_EXE` on the design machines), Magic and netgen, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and the sign-off command `signoff`, which is installed on the design machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the whole filter from power-up at the typical corner and prints its figures |
-| `make test` | runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints the open items |
+| `make` | draws the core, then runs the whole filter from power-up at the typical corner and prints its figures |
+| `make layout` | draws the four leaves into `build/gds/` and prints the rule measurements |
+| `make test` | runs the measurement tests, draws the core, then `signoff run` on each configuration in `signoff/`, then prints the open items |
 | `make netlists` | rewrites the divider, ladder and trim netlists from their generator |
+| `make crossings` | runs the block benches at the crossings of the ranges, outside CI |
+| `make transients` | runs the trim code step and the overload burst at the typical corner, outside CI |
+| `make plot` | redraws `doc/layout.png` |
 
-`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone took 4 min 38 s on 8 cores (33 CPU minutes), most of it the 48 THD transients.
+`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone took 19 min 2 s on 8 cores, most of it the 48 THD transients on the extracted core.
 
-Whatever is not met or not built yet stands in `signoff/pending`, which CI prints. The design review's findings and their results are kept in `doc/design_review.rst`, and the design failures met on the way in `doc/failures.rst`.
+Whatever is not met or not built yet stands in `signoff/pending`, which CI prints. The design review's findings and their results are kept in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and the design failures met on the way in `doc/failures.rst`.
