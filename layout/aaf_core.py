@@ -45,7 +45,6 @@ class Drawing:
     def __init__(self):
         self.layout = pya.Layout()
         self.layout.dbu = 0.001
-        self.devices = 0
 
     def layer(self, name, datatype=None):
         number, kind = LAYERS[name]
@@ -59,8 +58,6 @@ class Drawing:
         return cell
 
     def place(self, parent, child, x, y, rotation=0, mirror=False):
-        if child.basic_name() not in ("ptap1", "ntap1", "via_stack"):
-            self.devices += 1
         transform = pya.Trans(rotation, mirror, um(x), um(y))
         return parent.insert(pya.CellInstArray(child.cell_index(), transform))
 
