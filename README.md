@@ -107,6 +107,6 @@ You need ngspice 45, KLayout with its Python module (`$PYTHON_EXE` on the design
 | `make transients` | runs the trim code step and the overload burst at the typical corner, outside CI |
 | `make plot` | redraws `doc/layout.png` |
 
-`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone took 19 min 2 s on 8 cores, most of it the 48 THD transients on the extracted core.
+`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone took 22 min 28 s on 8 cores, most of it the 48 THD transients on the extracted core.
 
 Whatever is not met or not built yet stands in `signoff/pending`, which CI prints. The design review's findings and their results are kept in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and the design failures met on the way in `doc/failures.rst`.
