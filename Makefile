@@ -8,7 +8,7 @@ LEAVES := aaf_opamp aaf_divider aaf_ladder aaf_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout plot function crossings transients test unit signoff clean
+.PHONY: all netlists layout plot function crossings transients port test unit signoff clean
 
 all: function
 
@@ -38,6 +38,10 @@ transients:
 	$(SIGNOFF) sim characterisation/characterisation.toml code_step --corner tt
 	$(SIGNOFF) sim characterisation/characterisation.toml overload --corner tt
 	$(SIGNOFF) sim characterisation/characterisation.toml overload --corner tt --at amplitude=0.3
+
+# tapered against untapered ladder on schematic .noise at the typical corner, outside CI
+port:
+	$(SIGNOFF) sim characterisation/characterisation.toml taper --corner tt --schematic
 
 unit:
 	$(PYTHON) -m pytest -v tests
