@@ -35,7 +35,7 @@ Xfilter IN OUT VMID TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf
 
 * Start Newton near mid-rail, because the operating point of a mismatch sample can wander off to
 * a false solution held up by junction breakdown
-.nodeset v(OUT)={{supply/2}} v(Xfilter.VMB)={{supply/2}} v(Xfilter.VBP)={{supply-1.1}}
+.nodeset v(VMID)={{supply/2}} v(OUT)={{supply/2}} v(Xfilter.VMB)={{supply/2}} v(Xfilter.VBP)={{supply-1.1}}
 .nodeset v(Xfilter.Xcore.N1)={{supply/2}} v(Xfilter.Xcore.N2)={{supply/2}} v(Xfilter.Xcore.N3)={{supply/2}} v(Xfilter.Xcore.INN)={{supply/2}}
 
 * ADC switch held closed, as while it tracks
@@ -135,14 +135,27 @@ setplot previous
 wrdata spectrum.dat onoise_spectrum
 """
 
+# curves kept in the run folder for the datasheet's plots
+RESPONSE = """
+ac dec 50 10 1meg
+let response_db = vdb(OUT)
+wrdata response.dat response_db
+"""
+
 REJECTION = """
 ac dec 20 100 1meg
 meas ac gain_1k find vdb(OUT) at=1k
 meas ac gain_100k find vdb(OUT) at=100k
 echo "supply gain $&gain_1k dB at 1 kHz, $&gain_100k dB at 100 kHz"
+let rejection_db = -vdb(OUT)
+wrdata rejection.dat rejection_db
 """
 
+# A transient operating point is taken when Newton, gmin and source stepping all fail, and with the default
+# run it leaves the 100 nF mid-rail feed uncharged, so it counts as a failed run.
+TRANSIENT_OP = re.compile(r"(?i)^\s*note: transient op started")
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b|.*simulation\(s\) aborted|.*timestep too small|.*no such vector|"
+                    r"note: transient op started|"
                     r".*is not a valid .* line, ignored|.*unable to open|.*undefined parameter|.*too (few|many) parameters|"
                     r".*could not find a valid modelname|search failed)")
 
@@ -169,6 +182,7 @@ def deck(mode, corner_supply, corner_temp):
     lines.append(CORNER.format(code="$&chosen", supply=corner_supply, ripple=ripple, temp=corner_temp))
     if mode == "trim":
         lines.append(CUTOFF.format(label="trimmed"))
+        lines.append(RESPONSE)
         lines.append(CORNER.format(code=NOMINAL_CODE, supply=corner_supply, ripple=0, temp=corner_temp))
         lines.append(CUTOFF.format(label="untrimmed"))
     elif mode == "noise":
@@ -179,14 +193,16 @@ def deck(mode, corner_supply, corner_temp):
     return "\n".join(lines)
 
 
-def simulate(text, folder, name):
+def simulate(text, folder, name, transient_op=False):
+    """Run a deck; transient_op allows the fallback operating point where the deck runs it long enough."""
     path = folder / f"{name}.sp"
     path.write_text(text)
     print(f"running ngspice on {path}", file=sys.stderr)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    trouble = [line.strip() for line in log.splitlines() if ERRORS.match(line)]
+    trouble = [line.strip() for line in log.splitlines()
+               if ERRORS.match(line) and not (transient_op and TRANSIENT_OP.match(line))]
     if done.returncode != 0 or trouble:
         raise RunError(f"ngspice failed (exit {done.returncode}): {'; '.join(trouble[:3]) or 'see ' + name + '.log'}")
     return log

@@ -92,3 +92,15 @@ MIM total over the listed cells
 
 Coupling between the ladder nodes
    The first extraction of the ladder gave 0.71 pF from N2 to N3 and 0.46 pF from N1 to N3, mostly between the neighbouring TopMetal2 stripes that run the whole height of every column. N3 is the amplifier's input and the highest-impedance node. The stripes and buses are now ordered N1, N2, VSS, N3, so the ground stripe stands between N3 and the other nodes, and the coupling into N3 fell from 1.17 pF to 0.73 pF (N2 to N3 0.20 pF, N1 to N3 0.53 pF). The function row at ff_hot read 38.7 dB before and 38.9 dB after, against 35 dB.
+
+Real-number model
+-----------------
+
+Operating point at code 9
+   The model bench's AC run at every code read a passband gain of -76 dB at code 9 and tt. Newton, gmin stepping and source stepping had all failed, and ngspice fell back to a transient operating point, which left the 100 nF mid-rail feed of the testbench at 20 mV. No earlier AC bench had visited code 9. A nodeset on VMID at mid-rail lets Newton converge at every code. The AC benches now fail when ngspice falls back to a transient operating point.
+
+Sampled noise without the amplifier's output noise
+   The first model carried the amplifier's noise only at its input, with white and 1/f parts fitted to its block .noise at 1 kHz and 100 kHz. Its sampled noise at tt came to 21.2 uVrms against 26.5 uVrms folded from the transistors' .noise, 20 % low against the 10 % goal. The transistors' output density stays at 22 nV/rtHz at 1 MHz and 9 nV/rtHz at 5 MHz, where the one-pole amplifier passes almost nothing, because the second stage's noise reaches OUT once the loop runs out of gain. The model now adds a white noise between the amplifier's pole and OUT, inside the loop, read from the follower's output noise from 2 MHz to 8 MHz (11.7 nV/rtHz at tt). The error at tt fell to 1.3 %.
+
+Negative coupling across a resistor
+   The model first refused a negative capacitance between two nodes. The admittance of the extracted R1, a distributed RC line, reads -8.8 fF from IN to N1 (about a sixth of its own capacitance to the substrate, with the opposite sign). Couplings may now take either sign, and each node's total must stay positive.

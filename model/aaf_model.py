@@ -16,7 +16,7 @@ SAMPLE_RATE = 64e3
 PARAMETERS = (
     "temp_k", "r1", "r2", "r3", "rf", "rg",
     "c1", "c2", "c3", "cn2", "c12", "c13", "c23", "c1o", "c3o", "ci1", "ci2", "ci3",
-    "a0", "gbw_hz", "amp_white", "amp_flicker", "buf_white", "buf_flicker",
+    "a0", "gbw_hz", "amp_white", "amp_flicker", "amp_output", "buf_white", "buf_flicker",
     "supply_gain", "supply_zero_hz", "supply_pole_hz",
 )
 PLUSARGS = ("steps", "seed", "noise", "impulse", "vin_amp", "vin_hz", "vdd_amp", "vdd_hz", "settle", "length",

@@ -6,8 +6,8 @@ module aaf_model;
 
   // state and input vectors
   localparam int N1 = 0, N2 = 1, N3 = 2, OUT = 3, NODES = 4;
-  localparam int VIN = 0, I_R1 = 1, I_R2 = 2, I_R3 = 3, I_RF = 4, I_RG = 5, E_AMP = 6, E_BUF = 7;
-  localparam int INPUTS = 8;
+  localparam int VIN = 0, I_R1 = 1, I_R2 = 2, I_R3 = 3, I_RF = 4, I_RG = 5, E_AMP = 6, E_BUF = 7, E_OUT = 8;
+  localparam int INPUTS = 9;
   localparam int WIDTH = NODES + NODES + 2 * INPUTS;
 
   // flicker banks, two poles a decade from 2 Hz to 200 kHz
@@ -17,14 +17,14 @@ module aaf_model;
 
   // noise streams
   localparam int R1_NOISE = 0, R2_NOISE = 1, R3_NOISE = 2, RF_NOISE = 3, RG_NOISE = 4;
-  localparam int AMP_WHITE = 5, BUF_WHITE = 6, AMP_FLICKER = 7, BUF_FLICKER = AMP_FLICKER + POLES;
+  localparam int AMP_WHITE = 5, BUF_WHITE = 6, AMP_OUTPUT = 7, AMP_FLICKER = 8, BUF_FLICKER = AMP_FLICKER + POLES;
   localparam int STREAMS = BUF_FLICKER + POLES;
 
   aaf_noise #(.COUNT(STREAMS)) noise ();
 
   real temp_k, r1, r2, r3, rf, rg;
   real c1, c2, c3, cn2, c12, c13, c23, c1o, c3o, ci1, ci2, ci3;
-  real a0, gbw_hz, amp_white, amp_flicker, buf_white, buf_flicker;
+  real a0, gbw_hz, amp_white, amp_flicker, amp_output, buf_white, buf_flicker;
   real supply_gain, supply_zero_hz, supply_pole_hz;
 
   real h, tau;
@@ -42,7 +42,12 @@ module aaf_model;
                                    input real dw[INPUTS], output real r[NODES]);
     real i_r1, i_r2, i_r3;
     real i_c1, i_c2, i_c3, i_cn2, i_c12, i_c13, i_c23, i_c1o, i_c3o, i_ci1, i_ci2, i_ci3;
-    real vn;
+    real vn, vo, dvo;
+
+    // The amplifier's output noise sits between its pole and OUT, inside the loop, so the
+    // loop holds it down in band and lets it through above the gain-bandwidth.
+    vo = v[OUT] + w[E_OUT];
+    dvo = dv[OUT] + dw[E_OUT];
 
     // resistor currents, noise current included
     i_r1 = (w[VIN] - v[N1]) / r1 + w[I_R1];
@@ -51,20 +56,20 @@ module aaf_model;
 
     // capacitor currents, named from node to node
     i_c1 = c1 * dv[N1];
-    i_c2 = c2 * (dv[N2] - dv[OUT]);
+    i_c2 = c2 * (dv[N2] - dvo);
     i_c3 = c3 * dv[N3];
     i_cn2 = cn2 * dv[N2];
     i_c12 = c12 * (dv[N1] - dv[N2]);
     i_c13 = c13 * (dv[N1] - dv[N3]);
     i_c23 = c23 * (dv[N2] - dv[N3]);
-    i_c1o = c1o * (dv[N1] - dv[OUT]);
-    i_c3o = c3o * (dv[N3] - dv[OUT]);
+    i_c1o = c1o * (dv[N1] - dvo);
+    i_c3o = c3o * (dv[N3] - dvo);
     i_ci1 = ci1 * (dv[N1] - dw[VIN]);
     i_ci2 = ci2 * (dv[N2] - dw[VIN]);
     i_ci3 = ci3 * (dv[N3] - dw[VIN]);
 
     // divider tap, VMB at the buffer's noise
-    vn = (v[OUT] / rf + w[E_BUF] / rg + w[I_RF] - w[I_RG]) * (rf * rg / (rf + rg));
+    vn = (vo / rf + w[E_BUF] / rg + w[I_RF] - w[I_RG]) * (rf * rg / (rf + rg));
 
     r[N1] = i_r1 - i_r2 - i_c1 - i_c12 - i_c13 - i_c1o - i_ci1;
     r[N2] = i_r2 - i_r3 - i_cn2 - i_c2 + i_c12 - i_c23 - i_ci2;
@@ -200,6 +205,7 @@ module aaf_model;
     u[I_RG] = sample[RG_NOISE];
     u[E_AMP] = sample[AMP_WHITE] + amp_flicker_noise;
     u[E_BUF] = sample[BUF_WHITE] + buf_flicker_noise;
+    u[E_OUT] = sample[AMP_OUTPUT];
   endtask
 
   function automatic void require(input bit condition, input string name, input string rule);
@@ -233,6 +239,7 @@ module aaf_model;
     gbw_hz = setting["gbw_hz"];
     amp_white = setting["amp_white"];
     amp_flicker = setting["amp_flicker"];
+    amp_output = setting["amp_output"];
     buf_white = setting["buf_white"];
     buf_flicker = setting["buf_flicker"];
     supply_gain = setting["supply_gain"];
@@ -243,12 +250,14 @@ module aaf_model;
     require(temp_k > 0.0, "temp_k", "positive");
     require(r1 > 0.0 && r2 > 0.0 && r3 > 0.0 && rf > 0.0 && rg > 0.0, "r1, r2, r3, rf and rg", "positive");
     require(c1 >= 0.0 && c2 >= 0.0 && c3 >= 0.0 && cn2 >= 0.0, "c1, c2, c3 and cn2", "zero or positive");
-    require(c12 >= 0.0 && c13 >= 0.0 && c23 >= 0.0 && c1o >= 0.0 && c3o >= 0.0, "c12, c13, c23, c1o and c3o",
-            "zero or positive");
-    require(ci1 >= 0.0 && ci2 >= 0.0 && ci3 >= 0.0, "ci1, ci2 and ci3", "zero or positive");
+    // A distributed resistor gives a small negative term between its ends, so couplings may take
+    // either sign as long as every node keeps a positive total.
+    require(c1 + c12 + c13 + c1o + ci1 > 0.0, "c1 with the couplings of N1", "positive");
+    require(cn2 + c2 + c12 + c23 + ci2 > 0.0, "cn2 and c2 with the couplings of N2", "positive");
+    require(c3 + c13 + c23 + c3o + ci3 > 0.0, "c3 with the couplings of N3", "positive");
     require(a0 > 0.0 && gbw_hz > 0.0, "a0 and gbw_hz", "positive");
-    require(amp_white >= 0.0 && amp_flicker >= 0.0 && buf_white >= 0.0 && buf_flicker >= 0.0,
-            "amp_white, amp_flicker, buf_white and buf_flicker", "zero or positive");
+    require(amp_white >= 0.0 && amp_flicker >= 0.0 && amp_output >= 0.0 && buf_white >= 0.0 && buf_flicker >= 0.0,
+            "amp_white, amp_flicker, amp_output, buf_white and buf_flicker", "zero or positive");
     require(supply_zero_hz > 0.0 && supply_pole_hz > 0.0, "supply_zero_hz and supply_pole_hz", "positive");
     require(step_s > 0.0, "step", "positive");
 
@@ -268,6 +277,7 @@ module aaf_model;
     deviation[RG_NOISE] = $sqrt(thermal / rg / (2.0 * h));
     deviation[AMP_WHITE] = $sqrt(amp_white / (2.0 * h));
     deviation[BUF_WHITE] = $sqrt(buf_white / (2.0 * h));
+    deviation[AMP_OUTPUT] = $sqrt(amp_output / (2.0 * h));
     for (int pole = 0; pole < POLES; pole++) begin
       pole_hz = LOWEST_POLE_HZ * POLE_RATIO ** pole;
       pole_tau[pole] = 1.0 / (2.0 * PI * pole_hz);
@@ -325,6 +335,6 @@ module aaf_model;
           + supply_gain * (supply_tau_zero * (vdd - vdd_prev) + h / 2.0 * (vdd + vdd_prev)))
          / (supply_tau_pole + h / 2.0);
     vdd_prev = vdd;
-    out = x[OUT] + vs;
+    out = x[OUT] + u[E_OUT] + vs;
   endtask
 endmodule

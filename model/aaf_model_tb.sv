@@ -2,11 +2,11 @@
 module aaf_model_tb;
   localparam real PI = 3.14159265358979323846;
   localparam real SAMPLE_RATE = 64000.0;
-  localparam int PARAMETERS = 27;
+  localparam int PARAMETERS = 28;
   localparam string NAMES[PARAMETERS] = '{
       "temp_k", "r1", "r2", "r3", "rf", "rg",
       "c1", "c2", "c3", "cn2", "c12", "c13", "c23", "c1o", "c3o", "ci1", "ci2", "ci3",
-      "a0", "gbw_hz", "amp_white", "amp_flicker", "buf_white", "buf_flicker",
+      "a0", "gbw_hz", "amp_white", "amp_flicker", "amp_output", "buf_white", "buf_flicker",
       "supply_gain", "supply_zero_hz", "supply_pole_hz"};
 
   aaf_model model ();

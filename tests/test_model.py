@@ -1,3 +1,5 @@
+"""Real-number model: known-answer tests"""
+
 import math
 import subprocess
 import sys
@@ -20,7 +22,7 @@ IDEAL = {
     "temp_k": 300.0, "r1": 87.75e3, "r2": 156.1e3, "r3": 156.1e3, "rf": 9.66e3, "rg": 20.0e3,
     "c1": 308.8e-12, "c2": 154.4e-12, "c3": 77.2e-12, "cn2": 0.0,
     "c12": 0.0, "c13": 0.0, "c23": 0.0, "c1o": 0.0, "c3o": 0.0, "ci1": 0.0, "ci2": 0.0, "ci3": 0.0,
-    "a0": 1e7, "gbw_hz": 1e12, "amp_white": 0.0, "amp_flicker": 0.0, "buf_white": 0.0, "buf_flicker": 0.0,
+    "a0": 1e7, "gbw_hz": 1e12, "amp_white": 0.0, "amp_flicker": 0.0, "amp_output": 0.0, "buf_white": 0.0, "buf_flicker": 0.0,
     "supply_gain": 0.0, "supply_zero_hz": 1e12, "supply_pole_hz": 1e12,
 }
 BETA = 1 + IDEAL["rf"] / IDEAL["rg"]
@@ -178,6 +180,9 @@ NOISE_CASES = {
         {"temp_k": 1e-9, "amp_white": 1e-14}, lambda p: BETA ** 2 * 1e-14),
     "buffer white": (
         {"temp_k": 1e-9, "buf_white": 1e-14}, lambda p: (p["rf"] / p["rg"]) ** 2 * 1e-14),
+    # in band the loop gain a0/beta holds the output noise down
+    "amplifier output": (
+        {"temp_k": 1e-9, "a0": 100.0, "amp_output": 1e-12}, lambda p: 1e-12 / (1 + p["a0"] / BETA) ** 2),
 }
 LOW, HIGH = 20.0, 300.0
 NOISE_STEPS, NOISE_LENGTH = 4, 4.0
