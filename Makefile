@@ -8,7 +8,7 @@ LEAVES := aaf_opamp aaf_divider aaf_ladder aaf_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout plot function crossings transients port test unit signoff clean
+.PHONY: all netlists layout plot figures records function crossings transients port test unit signoff clean
 
 all: function
 
@@ -25,6 +25,15 @@ layout:
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot.py
 
+# datasheet plots from the last sign-off run of the filter
+figures:
+	$(PYTHON) doc/plots.py --runs build/signoff/aaf/spec --out doc
+
+# long records on the real-number model, from the model bench's parameters at each corner
+records:
+	$(SIGNOFF) sim signoff/aaf.toml model --samples 0
+	$(PYTHON) model/records.py --runs build/signoff/aaf.sim.model/spec/model --out build/records
+
 # whole filter from power-up at the typical corner
 function: layout
 	$(SIGNOFF) sim signoff/aaf.toml function --corner tt
@@ -33,15 +42,17 @@ function: layout
 crossings:
 	$(SIGNOFF) run crossings/crossings.toml
 
-# trim code step and overload recovery at the typical corner, for the datasheet
+# power-up, trim code step and overload recovery at the typical corner, for the datasheet
 transients:
+	$(SIGNOFF) sim characterisation/characterisation.toml power_up --corner tt
 	$(SIGNOFF) sim characterisation/characterisation.toml code_step --corner tt
 	$(SIGNOFF) sim characterisation/characterisation.toml overload --corner tt
 	$(SIGNOFF) sim characterisation/characterisation.toml overload --corner tt --at amplitude=0.3
 
-# tapered against untapered ladder on schematic .noise at the typical corner, outside CI
+# tapered against untapered ladder on schematic .noise, outside CI
 port:
 	$(SIGNOFF) sim characterisation/characterisation.toml taper --corner tt --schematic
+	$(SIGNOFF) sim characterisation/characterisation.toml taper --corner ss_hot_low --schematic
 
 unit:
 	$(PYTHON) -m pytest -v tests

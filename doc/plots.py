@@ -16,6 +16,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure
+import trimmed
 import thd_post
 
 # corner, supply, temperature and colour, in drawing order
@@ -56,15 +57,10 @@ def read_figure(path, name):
     """The one `name = value` line of a log."""
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
-    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", path.read_text(errors="replace"))
-    if len(found) != 1:
-        raise PlotError(f"{path}: expected one line '{name} = <number>', found {len(found)}")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise PlotError(f"{path}: {name} is {found[0]!r}, not a number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{path}: {name} is {value}")
+        value = trimmed.number(path.read_text(errors="replace"), rf"(?m)^{name} = (\S+)\s*$", f"{path}: {name}")
+    except trimmed.RunError as error:
+        raise PlotError(str(error)) from None
     print(f"read {path}: {name} = {value:g}")
     return value
 

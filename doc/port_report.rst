@@ -94,12 +94,12 @@ The testbench
 
 The taper bench places each ladder with the IP's amplifier, bias and buffer schematics and its divider (or the equal divider), fed from the 1 kOhm source with the quiet VMID feed and the ADC switch held closed, as in the other testbenches. One AC run checks the response and one .noise run gives the noise from 20 Hz to 20 kHz. The input-referred noise is the output noise over the passband gain at 100 Hz, and each block's share is the sum of its devices' contributions. The bench exits with an error if a simulation fails, if f3db lies more than 1 % from 8 kHz, if the passband gain lies more than 0.1 dB from 20 log beta, or if the gain at 16 kHz or 24 kHz lies more than 0.5 dB from the ideal Butterworth (-18.13 dB and -28.63 dB). Away from the typical devices it scales every capacitor of a ladder once by f3db / 8 kHz to recentre the corner, as the trim would, and prints the factor.
 
-Run it with ``make port``, which is ``signoff sim characterisation/characterisation.toml taper --corner tt --schematic``. It takes about 3 s, with the two ladders in two ngspice runs side by side.
+Run it with ``make port``, which runs ``signoff sim characterisation/characterisation.toml taper --schematic`` at the corners tt and ss_hot_low. Each run takes about 4 s, with the two ladders in two ngspice runs side by side.
 
 Results
 ~~~~~~~
 
-Every figure below comes from the schematic with .noise (signoff 1.6c, ngspice 45). The tt column is from ``make port`` at tt (3.3 V, 27 C). The ss_hot_low column is the same bench at ss, 3.0 V and 85 C with res, cap and hbt wcs, the crossing of that name. The characterisation configuration holds only the typical corner, so that column was run once through a configuration that includes it and adds the corner, with ``signoff sim CONFIG taper --corner ss_hot_low --schematic``, and ``make port`` does not repeat it. Noise figures are input-referred in uVrms from 20 Hz to 20 kHz.
+Every figure below comes from the schematic with .noise (signoff 1.6c, ngspice 45), run by ``make port``. The tt column is at 3.3 V and 27 C. The ss_hot_low column is at ss, 3.0 V and 85 C with res, cap and hbt wcs, the crossing of that name. Noise figures are input-referred in uVrms from 20 Hz to 20 kHz.
 
 .. list-table::
    :header-rows: 1
