@@ -57,13 +57,18 @@ port:
 unit:
 	$(PYTHON) -m pytest -v tests
 
+# the configurations run side by side, each into its own log, shown in order when both are done
 signoff:
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 test: unit layout signoff
 

@@ -33,7 +33,6 @@ SUPPLY_HZ = (1e3, 100e3)
 # Model runs
 STEPS = 64
 FINE_STEPS = 128
-NOISE_STEPS = 256
 IMPULSE_LENGTH = 4e-3
 NOISE_SETTLE, NOISE_LENGTH = 0.01, 0.5
 SUPPLY_AMPLITUDE = 1e-3
@@ -318,6 +317,17 @@ echo "operating point code %(code)d $&vmid_offset $&out_offset"
 """
 POINT_TOLERANCE = {"vmid": 1e-3, "out": 20e-3}
 
+# The passband point and a sweep over the corners of every code, with the trim search's density of points
+CODE_CUTOFF = """
+ac lin 1 100 100
+let edge = vdb(OUT) - 3
+set code_edge = "$&edge"
+ac dec 100 1k 40k
+let f3 = -1
+meas ac f3 when vdb(OUT)=$code_edge fall=1
+echo "code %(code)d f3db $&f3"
+"""
+
 
 def check_points(log):
     """Every code's operating point sits at mid-rail, whichever way ngspice found it."""
@@ -360,7 +370,7 @@ def filter_deck(supply, temp):
     for code in CODES:
         lines.append(code_bits(code))
         lines.append(OPERATING_POINT % {"code": code, "middle": supply / 2})
-        lines.append(trimmed.CUTOFF.format(label=f"code {code}"))
+        lines.append(CODE_CUTOFF % {"code": code})
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -445,7 +455,7 @@ def main():
     response = aaf_model.run(binary, searched, folder / "impulse_passband.txt", steps=STEPS, impulse=1,
                              length=IMPULSE_LENGTH, every_step=1)
     passband = abs(aaf_model.transfer(response, 1 / (measure.SAMPLE_RATE * STEPS), 100.0)[0])
-    samples = aaf_model.run(binary, searched, folder / "noise_record.txt", steps=NOISE_STEPS, noise=1, seed=SEED,
+    samples = aaf_model.run(binary, searched, folder / "noise_record.txt", steps=aaf_model.NOISE_STEPS, noise=1, seed=SEED,
                             settle=NOISE_SETTLE, length=NOISE_LENGTH)
     model_noise = aaf_model.band_rms(samples, measure.SAMPLE_RATE, *trimmed.BAND) / passband * 1e6
 

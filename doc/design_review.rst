@@ -54,7 +54,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - low
      - The error is in quadrature, so the plan asks for 1 to 2 MHz with a corner shift under 0.2 %.
      - gbw_hz of the loop bench at every corner; untrimmed_hz against the model's ideal-amplifier figure
-     - Gain-bandwidth 1.26 MHz at tt, 1.08 MHz at ss_cold and 1.48 MHz at ff_hot. The comparison with the model waits for the model.
+     - Gain-bandwidth 1.26 MHz at tt, 1.08 MHz at ss_cold and 1.48 MHz at ff_hot on the schematic. On the extracted leaves, the model at code 7 with its fitted amplifier reads -0.029 % (tt), -0.037 % (ss_cold) and -0.023 % (ff_hot) against the same model with an ideal amplifier (`make records`), and the transistors' untrimmed corners lie within 0.04 % of the fitted model.
    * - S1
      - The TRIM pins drive switch gates at VDD levels, so a high pin carries VDD ripple into N1 and N3 through gate capacitance, which a psrr bench with quiet trim sources at code 7 cannot see.
      - medium
@@ -67,6 +67,18 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - benches/loop.sp includes the bias and buffer schematics itself. signoff drops those includes where a configuration lists the cells and keeps them where it does not, so one deck serves both configurations. The core's configuration includes benches/fixture.sp.
      - core_loop_pm of `signoff run signoff/aaf_core.toml` at codes 0 and 15 at every corner, on the extracted leaves
      - 75.9 and 75.0 degrees at tt, 77.8 and 76.9 at ss_cold, 73.1 and 72.0 at ff_hot, against 50.
+   * - L1
+     - The model's fixed step can use up the 3 % agreement. Forward Euler diverges above 0.3 us to 0.43 us, backward Euler moves f3db by about 4 % at 0.98 us, and leaving out the capacitance of N2 and N3 to VSS reads 0.5 % to 1.8 % high.
+     - medium
+     - Trapezoidal rule at 0.244 us (64 steps a sample), the capacitance of every ladder node to VSS, to OUT and to the other nodes measured at each code from the extracted leaves, and the agreement taken as the worst over every code.
+     - model bench at every corner: f3db_error_pct over the 16 codes, and the rerun at half the step, which fails the bench above 0.1 %
+     - Worst error 0.051 % (tt), 0.033 % (ss_cold) and 0.056 % (ff_hot) against 3 %. Half the step moved the corner by at most 0.002 %.
+   * - L2
+     - The model's noise and supply terms could not be checked, and one white density can't give both the band noise and the folded noise. Rejection falls by 5 dB to 8 dB from 1 kHz to 100 kHz.
+     - medium
+     - Noise injected where it arises, each source drawn with variance S/(2h): 4kT/R across each resistor, the amplifier's and the buffer's input densities (white and 1/f) from their block .noise, and the amplifier's output noise inside its loop. The supply term has one zero and one pole, fitted at 1 kHz and 100 kHz.
+     - model bench at every corner: noise_error_pct and psrr_error_db, held by the goals of 10 % and 1 dB; known-answer tests of the generators' level, the supply term's gain and sign, and the readings
+     - Sampled noise against the folded estimate 1.3 % (tt), 1.8 % (ss_cold) and 0.8 % (ff_hot); without the amplifier's output noise the first model read 20 % low. Rejection error at most 0.014 dB.
    * - S2
      - The plan's 0.5 ms of settling before the THD record is too short at ss_cold and code 15, where the corner falls to 5.2 kHz and the start of the tone still showed at -69 dBc.
      - medium

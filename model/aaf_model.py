@@ -22,6 +22,9 @@ PARAMETERS = (
 PLUSARGS = ("steps", "seed", "noise", "impulse", "vin_amp", "vin_hz", "vdd_amp", "vdd_hz", "settle", "length",
             "every_step")
 DEFAULT_STEPS = 64
+# Records with noise need the finer step, because the amplifier's output noise, which folds into
+# the samples, reaches several MHz and a step only carries noise up to its own Nyquist frequency.
+NOISE_STEPS = 256
 
 
 class ModelError(ValueError):
@@ -73,10 +76,10 @@ def write_params(path, params):
 
 
 def plusarg(value):
-    if isinstance(value, bool):
+    if isinstance(value, (bool, numpy.bool_)):
         return "1" if value else "0"
-    if isinstance(value, float):
-        return repr(value)
+    if isinstance(value, (float, numpy.floating)):
+        return repr(float(value))
     return str(value)
 
 

@@ -17,8 +17,8 @@ CODES = range(16)
 RATE = aaf_model.SAMPLE_RATE
 STEPS = 64
 IMPULSE_LENGTH = 4e-3
-# alias sweep, 32 kHz to 200 kHz
-ALIAS_HZ = numpy.arange(32.5e3, 200.01e3, 500.0)
+# alias sweep, 32 kHz to 200 kHz, leaving out the tones that land on DC or on half the rate
+ALIAS_HZ = [hz for hz in numpy.arange(32.5e3, 200.01e3, 500.0) if hz % 32e3]
 ALIAS_AMPLITUDE = 0.1
 REFERENCE_HZ = 1e3
 TONE_SETTLE, TONE_LENGTH = 5e-3, 0.01
@@ -69,6 +69,27 @@ def trim_table(binary, runs, scratch, out):
     return rows
 
 
+def amplifier_shift(binary, runs, scratch):
+    """Corner shift of the finite amplifier at code 7, against the same model with an ideal one."""
+    shifts = {}
+    for corner in CORNERS:
+        source = parameters(runs / corner, 7)
+        ideal = scratch / "ideal.txt"
+        lines = []
+        for line in source.read_text().splitlines():
+            name = line.split()[0] if line.split() else ""
+            lines.append({"a0": "a0 1e7", "gbw_hz": "gbw_hz 1e12"}.get(name, line))
+        ideal.write_text("\n".join(lines) + "\n")
+        readings = []
+        for path in (source, ideal):
+            response, step, _ = passband(binary, path, scratch)
+            readings.append(aaf_model.f3db_hz(response, step))
+        shifts[corner] = (readings[0] / readings[1] - 1) * 100
+        print(f"amplifier shift: {corner} code 7 {readings[0]:.1f} Hz, {readings[1]:.1f} Hz with an ideal amplifier, "
+              f"{shifts[corner]:+.3f} %")
+    return shifts
+
+
 def alias_sweep(binary, runs, scratch, out):
     rows = []
     for corner in CORNERS:
@@ -93,7 +114,7 @@ def long_spectrum(binary, runs, scratch, out):
     params = parameters(runs / "tt", searched_code(runs / "tt"))
     _, _, gain = passband(binary, params, scratch)
     amplitude = 0.6 / gain
-    samples = aaf_model.run(binary, params, scratch / "spectrum.txt", steps=STEPS, noise=1, seed=SPECTRUM_SEED,
+    samples = aaf_model.run(binary, params, scratch / "spectrum.txt", steps=aaf_model.NOISE_STEPS, noise=1, seed=SPECTRUM_SEED,
                             vin_amp=amplitude, vin_hz=REFERENCE_HZ, settle=SPECTRUM_SETTLE, length=SPECTRUM_LENGTH)
     count = len(samples)
     tone = aaf_model.tone(samples, RATE, REFERENCE_HZ)
@@ -125,6 +146,7 @@ def main():
     binary = aaf_model.build(scratch / "model")
 
     trim_table(binary, arguments.runs, scratch, arguments.out)
+    amplifier_shift(binary, arguments.runs, scratch)
     alias_sweep(binary, arguments.runs, scratch, arguments.out)
     long_spectrum(binary, arguments.runs, scratch, arguments.out)
     print(f"tables in {arguments.out}")

@@ -1,0 +1,415 @@
+Kulla-taper anti-alias filter
+=============================
+
+Kulla-taper is a third-order Butterworth low-pass filter with its -3 dB corner at 8 kHz, built on IHP SG13G2 for the acoustic channel of a wearable digital stethoscope. It drives the 4 pF sampling switch of a 64 kS/s SAR ADC and sits beside the chip's logic. The whole filter is one impedance-tapered class-4 (Sallen-Key) section around a single PMOS-input two-stage Miller amplifier. The ladder is tapered by capacitance (C1 : C2 : C3 = 4 : 2 : 1), which gives the lowest ladder noise for its capacitor area. A resistor divider sets the passband gain beta = 1 + RF/RG = 1.483 (+3.42 dB). A 4-bit static trim scales all three ladder capacitors by the same fraction and recentres the corner against the process spread. A constant-gm bias with a start-up circuit and a unity-gain buffer of the mid-rail reference complete the IP.
+
+The IP has no clocked logic. Its TRIM pins are static levels, and the sampling clock belongs to the ADC. There is therefore no logic testbench, no digital flow and no logic fault.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V
+   * - IN
+     - input
+     - signal around VMID, from a source of 1 kOhm or less
+   * - VMID
+     - input
+     - mid-rail reference at VDD/2, quiet, high impedance (the testbenches feed it through 10 kOhm with 100 nF to VSS)
+   * - OUT
+     - output
+     - VMID plus or minus 0.6 V full scale (1.2 Vpp), to the ADC's sampling switch
+   * - TRIM0 to TRIM3
+     - input
+     - static trim code at VDD levels, TRIM0 the LSB; code 0 gives the smallest capacitors and the highest corner
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply VDD
+     - 3.0 V to 3.6 V
+   * - Junction temperature
+     - -20 C to 85 C
+   * - Signal at OUT
+     - 1.2 Vpp around VMID
+   * - Source impedance at IN
+     - 1 kOhm or less
+   * - Load at OUT
+     - the ADC's sampling switch and 4 pF, clocked at 64 kHz
+   * - Trim code
+     - chosen once at 27 C and 3.3 V, see Trim procedure
+
+Every figure below was simulated at three corners: tt (typical devices, 3.3 V, 27 C), ss_cold (slow devices, 3.0 V, -20 C, resistors and capacitors at their high corner) and ff_hot (fast devices, 3.6 V, 85 C, resistors and capacitors at their low corner).
+
+Performance
+-----------
+
+The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff/aaf_core.toml`` run by CI on a clean clone (signoff 1.6c, ngspice 45). The source column says which view made each figure. "Extracted" means the amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), with the bias and the buffer from their schematics. "Model" means the real-number model, with its parameters from block simulations of the extracted leaves at the same corner. Mismatch figures are 16 fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - -3 dB frequency after trim (Hz)
+     - 7680 to 8320
+     - 7880 (code 5)
+     - 7880 (code 0)
+     - 7831 (code 12)
+     - extracted, trim bench
+   * - -3 dB frequency after trim, mismatch (Hz)
+     - 7680 to 8320
+     - 7869 to 8128
+     -
+     -
+     - extracted, trim bench
+   * - -3 dB frequency at code 7, untrimmed (Hz)
+     - reported
+     - 7428
+     - 6226
+     - 8991
+     - extracted, trim bench
+   * - Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms)
+     - 20 (stretch 14)
+     - 13.4 / 14.6 / 16.0
+     - 14.0 / 15.3 / 16.7
+     - 12.7 / 13.9 / 15.3
+     - extracted, noise bench (.noise)
+   * - Folded noise estimate in the 64 kS/s samples, 27 C (uVrms)
+     - none
+     - 26.5
+     - 26.3
+     - 26.8
+     - extracted, noise bench (estimate from .noise)
+   * - THD at 1 kHz, 1.2 Vpp out, worst of 16 codes (dBc)
+     - -70
+     - -87.6
+     - -79.8
+     - -92.0
+     - extracted, thd bench
+   * - THD of the held samples, worst code (dBc)
+     - reported
+     - -79.4
+     - -76.8
+     - -87.4
+     - extracted, thd bench
+   * - Rejection from VDD at 1 kHz (dB)
+     - 55
+     - 69.2
+     - 70.1
+     - 67.9
+     - extracted, psrr bench
+   * - Rejection from VDD at 1 kHz, mismatch (dB)
+     - 55
+     - 69.22 to 69.48
+     -
+     -
+     - extracted, psrr bench
+   * - Rejection from VDD at 100 kHz (dB)
+     - stretch 30
+     - 64.8
+     - 72.2
+     - 60.4
+     - extracted, psrr bench
+   * - Amplifier loop phase margin at codes 0 and 15 (deg)
+     - 50
+     - 75.9, 75.0
+     - 77.8, 76.9
+     - 73.1, 72.0
+     - extracted, loop bench
+   * - Amplifier unity-gain frequency in the filter (MHz)
+     - none
+     - 1.16
+     - 0.99
+     - 1.35
+     - extracted, loop bench
+   * - Buffer loop phase margin (deg)
+     - 50
+     - 83.5
+     - 84.8
+     - 81.6
+     - schematic, buffer_loop bench
+   * - Bias current 50 us after a 2 us or 1000 us supply ramp (uA)
+     - 1
+     - 5.01
+     - 3.88
+     - 6.64
+     - schematic, startup bench
+   * - Supply current (uA)
+     - 200
+     - 131.6
+     -
+     -
+     - extracted, supply bench
+   * - Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB)
+     - 35
+     - 44.3
+     - 49.5
+     - 38.9
+     - extracted, function bench
+   * - Model against transistors, worst -3 dB error over 16 codes (%)
+     - 3
+     - 0.051
+     - 0.033
+     - 0.056
+     - model and extracted, model bench
+   * - Model and transistors at the searched code (Hz)
+     - none
+     - 7878 and 7880
+     - 7877 and 7880
+     - 7830 and 7831
+     - model and extracted, model bench
+   * - Model's sampled noise against the folded estimate, at the corner's temperature (uVrms)
+     - goal 10 %
+     - 26.8 and 26.5
+     - 24.6 and 24.2
+     - 29.6 and 29.4
+     - model and extracted, model bench
+   * - Model's supply rejection error at 1 kHz and 100 kHz, larger of the two (dB)
+     - goal 1 dB
+     - 0.011
+     - 0.007
+     - 0.014
+     - model and extracted, model bench
+
+The unity-gain frequency is read from the amplifier's own gain inside the filter loop. The model's one-pole amplifier is fitted at 0.1 Hz and 10 kHz instead (A0 89.6 dB and 1.47 MHz at tt), which sets the corner where it matters. The buffer and the bias have no layout, so their rows come from their schematics.
+
+Curves
+------
+
+.. figure:: response.png
+
+   Response after trim at the three corners, extracted, trim bench.
+
+.. figure:: trim_codes.png
+
+   -3 dB frequency against the trim code at each corner's own supply and temperature, which is the spread that trim removes. Solid lines are the transistors (extracted), dashed lines the real-number model, both from the model bench.
+
+.. figure:: noise_density.png
+
+   Input-referred noise density at 27 C, extracted, noise bench (.noise of OUT over the passband gain).
+
+.. figure:: thd_spectrum.png
+
+   Spectrum of the track-phase samples in the worst THD case, extracted, thd bench.
+
+.. figure:: rejection.png
+
+   Rejection from VDD to OUT with the mid-rail reference held quiet, extracted, psrr bench. The rejection dips to about 51 dB to 53 dB near 8 kHz, where the section's noise gain peaks. The specification sets its limit at 1 kHz only.
+
+The plots are drawn by ``doc/plots.py`` (``make figures``) from the run folders that ``signoff run signoff/aaf.toml`` leaves in ``build/signoff/aaf/spec``.
+
+Trim procedure
+--------------
+
+C3 holds (24 + code) MIM units of 2.507 pF, C2 twice and C1 four times as many, so every code scales the three capacitors by the same fraction. The corner falls as the code rises. A code step moves the corner by 4.2 % at code 0 and 2.6 % at code 15, so the trimmed corner lies within about 2 % of 8 kHz at the temperature and supply of the trim.
+
+Choose the code once for each die, at 27 C and 3.3 V:
+
+#. Hold VMID at VDD/2 and drive IN from 1 kOhm or less with a sine of about 0.4 Vpp, well inside the full scale.
+#. For a trial code, measure the gain from IN to OUT at 8 kHz against the gain at 100 Hz, through the ADC or a tester channel. Near the corner this ratio moves by 0.13 dB for each 1 % of corner frequency, so the measurement must resolve about 0.05 dB.
+#. Bisect over the codes for the last code whose 8 kHz gain lies at or above -3 dB against 100 Hz, measure its neighbour, and keep the one nearer -3 dB. This takes four or five measurements, as in the trim bench.
+#. Write the code into the chip's static trim register. The filter settles from a code change within about 0.4 ms (below).
+
+The corner then moves with temperature and supply as the table in the Performance section shows. rppd's +170 ppm/K moves it by about -1 % at 85 C and +0.8 % at -20 C.
+
+The table gives the -3 dB frequency at each code, from the model bench's AC run of the extracted leaves at each corner's own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (Hz)
+     - ss_cold (Hz)
+     - ff_hot (Hz)
+   * - 0
+     - 9382
+     - 7880
+     - 11330
+   * - 1
+     - 9033
+     - 7586
+     - 10912
+   * - 2
+     - 8704
+     - 7308
+     - 10518
+   * - 3
+     - 8416
+     - 7064
+     - 10174
+   * - 4
+     - 8143
+     - 6832
+     - 9846
+   * - 5
+     - 7880
+     - 6610
+     - 9531
+   * - 6
+     - 7650
+     - 6415
+     - 9257
+   * - 7
+     - 7428
+     - 6226
+     - 8991
+   * - 8
+     - 7214
+     - 6047
+     - 8736
+   * - 9
+     - 7006
+     - 5871
+     - 8485
+   * - 10
+     - 6806
+     - 5702
+     - 8242
+   * - 11
+     - 6629
+     - 5553
+     - 8030
+   * - 12
+     - 6462
+     - 5412
+     - 7831
+   * - 13
+     - 6296
+     - 5273
+     - 7631
+   * - 14
+     - 6147
+     - 5147
+     - 7453
+   * - 15
+     - 6003
+     - 5025
+     - 7280
+
+Power-up, code change and overload
+----------------------------------
+
+These transients were run once on the schematic at tt, with the ADC switch held closed and the input at mid-rail from 1 kOhm, by ``make transients`` (benches power_up, code_step and overload of ``characterisation/characterisation.toml``). They are not part of CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Result
+   * - Supply ramp from 0 V to 3.3 V in 20 us, code 7, VMID ready
+     - VBP within 10 mV of its final value when the ramp ends; OUT within 10 mV after 215 us and within 1 mV after 294 us
+   * - Bias start-up from a 2 us or a 1000 us ramp, every corner
+     - bias current at least 3.88 uA 50 us after the ramp (startup bench, schematic)
+   * - Trim code step from 0 to 15, all pins within 20 ns
+     - OUT dips by 1269 mV and overshoots by 142 mV, then settles to 10 mV in 256 us and to 1 mV in 355 us
+   * - Burst of two 1 kHz periods at 1.5 V peak into IN, code 7
+     - OUT clips from 0.026 V to 3.100 V, VMB sags by 432 mV and rises by 196 mV, and OUT recovers to 10 mV in 148 us and to 1 mV in 238 us after the burst
+   * - The same burst at 0.3 V peak
+     - recovery to 10 mV in 45 us and to 1 mV in 169 us
+
+On a code step the off units' plates, which rest near VSS, share their charge with N1, N2 and N3 when their switches close, so change the code only while the ADC's samples are discarded. During an overload VMB sags because the buffer's 40 uA class-A source is outrun by the divider's current, which adds about 80 us to the recovery.
+
+Noise in the samples
+--------------------
+
+The noise row of the specification integrates .noise of OUT from 20 Hz to 20 kHz and divides it by the passband gain (14.6 uVrms at tt and 27 C). The ADC samples at 64 kS/s, so OUT's broadband noise above 32 kHz folds into the band. Its level is set by the amplifier's closed-loop bandwidth and by the noise of its second stage, which reaches OUT once the loop runs out of gain. The noise bench therefore also prints a folded estimate, every frequency of .noise of OUT up to 10 MHz moved onto its alias at 64 kS/s: 26.5 uVrms input-referred at tt and 27 C. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate. The real-number model injects every source as it arises and samples OUT at 64 kS/s. Its 0.5 s record gives 26.8 uVrms at tt, within 1.3 % of the estimate.
+
+The ADC adds its own sampled kT/C noise, which this IP does not include. For 4 pF at 27 C that is 32 uVrms at the ADC's input, white over 0 to 32 kHz, so about 25 uVrms of it falls from 20 Hz to 20 kHz (17 uVrms referred to IN). Budget for it at the chip level beside the folded figure.
+
+Layout and MIM area
+-------------------
+
+The amplifier, divider, ladder and trim bank are drawn by one KLayout script from the kit's PCells (``layout/aaf_core.py``, ``make layout``). They pass the kit's DRC with no error but MIM.gR, and LVS matches. The bias and the buffer are not drawn.
+
+.. figure:: layout.png
+
+   Drawn core: amplifier, divider, ladder and trim bank from left to right (``make plot``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - MIM area (um2)
+   * - aaf_opamp
+     - 31,283
+     - 15,625
+   * - aaf_divider
+     - 2,074
+     - 0
+   * - aaf_ladder
+     - 462,347
+     - 373,428, with its ring of 56 dummy units
+   * - aaf_trim
+     - 252,707
+     - 175,044
+   * - core
+     - 748,411
+     - 564,097
+
+The core holds 3.2 times the kit's recommended MIM total per chip (rule MIM.gR, 174,800 um2), because the noise row can't be met with less capacitance. The chip's integrator must allow for 564,097 um2 of MIM in this IP alone.
+
+The real-number model
+---------------------
+
+``model/aaf_model.sv`` is a SystemVerilog model with real numbers, run in Verilator. It steps the node equations of the section (R1 to R3 with the source, the capacitance of N1, N2 and N3 to VSS, to OUT and between each other at the code, RF and RG, and a one-pole amplifier of DC gain A0 and gain-bandwidth GBW) by the trapezoidal rule at 0.244 us (0.061 us for records with noise, so that the amplifier's output noise up to 8 MHz can fold), and samples OUT at 64 kS/s. Noise is injected where it arises: 4kT/R across each resistor, the amplifier's and the buffer's input-referred densities (white and 1/f) at their inputs, and the amplifier's output noise between its pole and OUT. A supply term with one zero and one pole is fitted to the transistors' rejection at 1 kHz and 100 kHz. The model bench (bench model of ``signoff/aaf.toml``) takes every parameter from block simulations of the extracted leaves at the corner, then compares the model with the transistors at every code. It also reruns the model at half the step, which moved the corner by at most 0.002 %.
+
+Long records on the model are make targets outside CI (``make records``, which writes ``build/records``). Their figures are model figures, with parameters from the same corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - tt
+     - ss_cold
+     - ff_hot
+   * - -3 dB frequency at code 0 and code 15 (Hz)
+     - 9378 and 6003
+     - 7877 and 5025
+     - 11323 and 7279
+   * - Alias rejection, 32.5 kHz input against the passband (dB)
+     - 36.7
+     - 36.6
+     - 37.3
+   * - Alias rejection, 40 kHz input (dB)
+     - 42.5
+     - 42.4
+     - 43.3
+   * - Alias rejection, 56 kHz input (dB)
+     - 52.5
+     - 52.5
+     - 53.8
+   * - Alias rejection, 100 kHz to 200 kHz input, lowest (dB)
+     - 75.1
+     - 75.4
+     - 71.8
+
+The trim table is the model's at every code and corner (``build/records/model_trim_table.csv``), and it agrees with the transistors' table above within 0.1 %. The alias rejection is the level of a tone at the input, from 32.5 kHz to 200 kHz in 500 Hz steps at the searched code, against its alias in the 64 kS/s samples, both referred to the passband gain (``build/records/model_alias_rejection.csv``). It falls to its lowest just above the Nyquist frequency, 36.6 dB at 32.5 kHz, and flattens near 72 dB to 78 dB above 100 kHz, where the capacitance from IN to the ladder nodes feeds the input past the filter. A 4 s record at tt with every noise source on and a 1 kHz tone at 0.6 V peak at OUT (``build/records/model_spectrum.csv``) holds 26.6 uVrms of noise from 20 Hz to 20 kHz referred to the input, 80.7 dB below the tone, without the ADC's own kT/C noise.
+
+What was not run or not met
+---------------------------
+
+- The noise stretch bound (14 uVrms) is missed: 16.7 uVrms at ss_cold and 85 C, 16.0 at tt and 85 C. It would need about 1.5 times the ladder capacitance, which is not planned.
+- MIM.gR stands open, as given above.
+- At ss_cold the trim search chooses code 0, the end of the range, and lands at 7880 Hz. Every row is met, but the trim has no margin left at the slow end of the passives.
+- The bias and the buffer are not drawn, so their rows and their share of every filter row come from their schematics.
+- The transients of the power-up, code change and overload were run on the schematic at tt only.
+- The folded noise is an estimate from .noise, and the ADC's own kT/C noise is not included in any figure.
+- No mismatch run was made on the model, on the transients or on the supply current.

@@ -24,27 +24,30 @@ C2 returns from OUT to N2, which is the positive feedback of the class-4 section
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml` (signoff 1.6c, ngspice 45), run by `.ci/run` on a clean clone. The amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), and the bias and buffer from their schematics. signoff labels the rows of the filter's configuration "met on the schematic" because two of its six cells are schematic. The core's own row is labelled "layout". The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, res and cap wcs) and ff_hot (3.6 V, 85 C, res and cap bcs). Mismatch figures are 16 fixed-seed samples at tt. Both runs ended SIGNOFF OPEN. The filter's only open row is the model's agreement, which has no bench yet. The core's only open item is MIM.gR.
+Every figure below comes from `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml` (signoff 1.6c, ngspice 45, Verilator 5.046), run by `.ci/run` on a clean clone. The source column says which view made each figure. "Extracted" means that the amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), with the bias and buffer from their schematics. signoff labels the rows of the filter's configuration "met on the schematic" because two of its six cells are schematic, and the core's own row "layout". "Model" means the real-number model, with every parameter from block runs of the extracted leaves at the same corner. The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, res and cap wcs) and ff_hot (3.6 V, 85 C, res and cap bcs). Mismatch figures are 16 fixed-seed samples at tt.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| -3 dB frequency after trim (Hz) | 7680 to 8320 | 7880 (code 5) | 7880 (code 0) | 7831 (code 12) |
-| -3 dB frequency after trim, 16 mismatch samples (Hz) | 7680 to 8320 | 7869 to 8128 (codes 4 and 5) | | |
-| -3 dB frequency at code 7 (Hz) | reported | 7428 | 6226 | 8991 |
-| Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms) | 20 (stretch 14) | 13.4 / 14.6 / 16.0 | 14.0 / 15.3 / 16.7 | 12.7 / 13.9 / 15.3 |
-| Folded noise estimate in the 64 kS/s samples, at 27 C (uVrms) | none | 26.5 | 26.3 | 26.8 |
-| THD at 1 kHz and 1.2 Vpp out, worst code (dBc) | -70 | -87.6 | -79.8 | -92.0 |
-| THD of the held samples, worst code (dBc) | reported | -79.4 | -76.8 | -87.4 |
-| Rejection from VDD at 1 kHz (dB) | 55 | 69.2 | 70.1 | 67.9 |
-| Rejection from VDD at 1 kHz, 16 mismatch samples (dB) | 55 | 69.22 to 69.48 | | |
-| Rejection from VDD at 100 kHz (dB) | stretch 30 | 64.8 | 72.2 | 60.4 |
-| Amplifier loop phase margin, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 |
-| Amplifier gain-bandwidth in the filter (MHz) | 1 to 2 (plan) | 1.16 | 0.99 | 1.35 |
-| Buffer loop phase margin (deg) | 50 | 83.5 | 84.8 | 81.6 |
-| Bias current 50 us after a 2 us or 1000 us ramp (uA) | 1 | 5.01 | 3.88 | 6.64 |
-| Supply current (uA) | 200 | 131.6 | | |
-| Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB) | 35 | 44.3 | 49.5 | 38.9 |
-| Core loop phase margin on the core's own configuration, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 |
+| Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| -3 dB frequency after trim (Hz) | 7680 to 8320 | 7880 (code 5) | 7880 (code 0) | 7831 (code 12) | extracted |
+| -3 dB frequency after trim, 16 mismatch samples (Hz) | 7680 to 8320 | 7869 to 8128 (codes 4 and 5) | | | extracted |
+| -3 dB frequency at code 7 (Hz) | reported | 7428 | 6226 | 8991 | extracted |
+| Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms) | 20 (stretch 14) | 13.4 / 14.6 / 16.0 | 14.0 / 15.3 / 16.7 | 12.7 / 13.9 / 15.3 | extracted, .noise |
+| Folded noise estimate in the 64 kS/s samples, at 27 C (uVrms) | none | 26.5 | 26.3 | 26.8 | extracted, estimate from .noise |
+| THD at 1 kHz and 1.2 Vpp out, worst code (dBc) | -70 | -87.6 | -79.8 | -92.0 | extracted |
+| THD of the held samples, worst code (dBc) | reported | -79.4 | -76.8 | -87.4 | extracted |
+| Rejection from VDD at 1 kHz (dB) | 55 | 69.2 | 70.1 | 67.9 | extracted |
+| Rejection from VDD at 1 kHz, 16 mismatch samples (dB) | 55 | 69.22 to 69.48 | | | extracted |
+| Rejection from VDD at 100 kHz (dB) | stretch 30 | 64.8 | 72.2 | 60.4 | extracted |
+| Amplifier loop phase margin, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 | extracted |
+| Amplifier unity-gain frequency in the filter (MHz) | 1 to 2 (plan) | 1.16 | 0.99 | 1.35 | extracted |
+| Buffer loop phase margin (deg) | 50 | 83.5 | 84.8 | 81.6 | schematic |
+| Bias current 50 us after a 2 us or 1000 us ramp (uA) | 1 | 5.01 | 3.88 | 6.64 | schematic |
+| Supply current (uA) | 200 | 131.6 | | | extracted |
+| Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB) | 35 | 44.3 | 49.5 | 38.9 | extracted |
+| Core loop phase margin on the core's own configuration, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 | extracted (layout) |
+| Model against transistors, worst -3 dB error over the 16 codes (%) | 3 | 0.051 | 0.033 | 0.056 | model and extracted |
+| Model's sampled noise, 0.5 s, against the folded estimate at the corner's temperature (uVrms) | goal 10 % | 26.8, 26.5 | 24.6, 24.2 | 29.6, 29.4 | model and extracted |
+| Model's rejection error at 1 kHz and 100 kHz, larger of the two (dB) | goal 1 dB | 0.011 | 0.007 | 0.014 | model and extracted |
 
 The folded noise is an estimate from .noise of OUT up to 10 MHz, with every frequency folded onto its alias at 64 kS/s. ngspice has no periodic noise analysis and its devices are silent in transient. The figure has no limit in the specification, and you should budget for it at the chip level. The trim search took four AC runs at every corner.
 
