@@ -165,8 +165,8 @@ The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff
      - extracted, function bench
    * - Model against transistors, worst -3 dB error over 16 codes (%)
      - 3
-     - 0.051
-     - 0.033
+     - 0.049
+     - 0.035
      - 0.056
      - model and extracted, model bench
    * - Model and transistors at the searched code (Hz)

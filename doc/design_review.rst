@@ -48,7 +48,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - medium
      - Bisection inside one ngspice session with alterparam. THD step and tolerance set once against an ideal sine, with a floor of -90 dBc or lower.
      - ac_runs of the trim, noise and psrr benches; the THD floor test; the CI time
-     - Four AC runs a search at every corner and sample. Step floor -155 dBc. The whole run took 4 min 19 s on 8 cores (31 CPU minutes). The run pinned to 2 cores is not done yet.
+     - Four AC runs a search at every corner and sample. Step floor -155 dBc. The whole CI run on a clean clone took 27 min 28 s on 8 cores (160 CPU minutes), and 86 min 34 s with .ci/run pinned to 2 cores by taskset, inside the 120 minutes that one CI run may take.
    * - R7
      - Holding beta's error under 0.3 % at 8 kHz needs 3.95 MHz, not the 2 MHz of the plan.
      - low
@@ -72,7 +72,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - medium
      - Trapezoidal rule at 0.244 us (64 steps a sample), the capacitance of every ladder node to VSS, to OUT and to the other nodes measured at each code from the extracted leaves, and the agreement taken as the worst over every code.
      - model bench at every corner: f3db_error_pct over the 16 codes, and the rerun at half the step, which fails the bench above 0.1 %
-     - Worst error 0.051 % (tt), 0.033 % (ss_cold) and 0.056 % (ff_hot) against 3 %. Half the step moved the corner by at most 0.002 %.
+     - Worst error 0.049 % (tt), 0.035 % (ss_cold) and 0.056 % (ff_hot) against 3 %. Half the step moved the corner by at most 0.002 %.
    * - L2
      - The model's noise and supply terms could not be checked, and one white density can't give both the band noise and the folded noise. Rejection falls by 5 dB to 8 dB from 1 kHz to 100 kHz.
      - medium

@@ -45,7 +45,7 @@ Every figure below comes from `signoff run signoff/aaf.toml` and `signoff run si
 | Supply current (uA) | 200 | 131.6 | | | extracted |
 | Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB) | 35 | 44.3 | 49.5 | 38.9 | extracted |
 | Core loop phase margin on the core's own configuration, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 | extracted (layout) |
-| Model against transistors, worst -3 dB error over the 16 codes (%) | 3 | 0.051 | 0.033 | 0.056 | model and extracted |
+| Model against transistors, worst -3 dB error over the 16 codes (%) | 3 | 0.049 | 0.035 | 0.056 | model and extracted |
 | Model's sampled noise, 0.5 s, against the folded estimate at the corner's temperature (uVrms) | goal 10 % | 26.8, 26.5 | 24.6, 24.2 | 29.6, 29.4 | model and extracted |
 | Model's rejection error at 1 kHz and 100 kHz, larger of the two (dB) | goal 1 dB | 0.011 | 0.007 | 0.014 | model and extracted |
 
@@ -129,6 +129,6 @@ You need ngspice 45, Verilator 5, KLayout with its Python module (`$PYTHON_EXE` 
 | `make figures` | redraws the datasheet's plots from the last `signoff run signoff/aaf.toml` |
 | `make plot` | redraws `doc/layout.png` |
 
-`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone took 22 min 28 s on 8 cores, most of it the 48 THD transients on the extracted core.
+`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone took 27 min 28 s on 8 cores (160 CPU minutes): the filter's rows took 1260 s, most of it the 48 THD transients on the extracted core and the model bench, and its two planted faults 345 s, with the core's configuration running beside them. The same run with `.ci/run` pinned to cores 0 and 1 by taskset took 86 min 34 s (filter rows 4351 s, faults 790 s). In both runs the filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off. The 8-core clone had no `../shared/lock` beside it, so its lock check was not applicable; the 2-core clone had one, and the lock check passed.
 
 Whatever is not met or not built yet stands in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, and the port report from the discrete design of the reference is `doc/port_report.rst`. The design review's findings and their results are kept in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and the design failures met on the way in `doc/failures.rst`.
