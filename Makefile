@@ -8,7 +8,7 @@ LEAVES := aaf_opamp aaf_divider aaf_ladder aaf_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout plot figures records function crossings transients port test unit signoff clean
+.PHONY: all netlists layout capacitance plot figures records function crossings transients port test unit signoff clean
 
 all: function
 
@@ -20,6 +20,11 @@ netlists:
 layout:
 	$(KLAYOUT_PYTHON) layout/aaf_core.py
 	$(KLAYOUT_PYTHON) layout/rules.py $(foreach cell,$(LEAVES),build/gds/$(cell).gds)
+
+# wiring capacitance of the ladder nodes at codes 0, 7 and 15, from the extracted ladder and trim bank
+capacitance: layout
+	$(SIGNOFF) extract signoff/aaf_core.toml aaf_ladder aaf_trim
+	$(PYTHON) layout/node_capacitance.py build/extracted/aaf_ladder.spice build/extracted/aaf_trim.spice
 
 # layout plot for the documents
 plot: layout
@@ -39,7 +44,7 @@ function: layout
 	$(SIGNOFF) sim signoff/aaf.toml function --corner tt
 
 # block benches at the crossings of the supply, temperature and process ranges, outside CI
-crossings:
+crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml
 
 # power-up, trim code step and overload recovery at the typical corner, for the datasheet

@@ -137,3 +137,49 @@ def run_post(name, main):
         main(Path(os.environ.get("SIGNOFF_DIR", ".")))
     except MeasureError as error:
         sys.exit(f"{name}: {error}")
+
+
+def butterworth_db(frequency, corner, order=3):
+    """Magnitude of an ideal Butterworth low-pass, 0 dB at DC."""
+    return -10 * numpy.log10(1 + (numpy.asarray(frequency, float) / corner) ** (2 * order))
+
+
+def shape_deviation_db(frequency, response_db, low=10.0, high=40e3, order=3):
+    """Largest deviation from an ideal Butterworth of the response's own -3 dB corner, and that corner.
+
+    The response is normalised to its level at `low`, and the corner is where it first falls to half
+    power (-3.01 dB, exactly the Butterworth corner) below that level, interpolated on a log frequency scale."""
+    frequency, response_db = numpy.asarray(frequency, float), numpy.asarray(response_db, float)
+    if frequency.size < 2 or frequency.shape != response_db.shape:
+        raise MeasureError("the response needs matching frequency and level columns")
+    if numpy.any(numpy.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("response frequencies must be positive and rise")
+    if not numpy.all(numpy.isfinite(response_db)):
+        raise MeasureError("the response holds values that are not numbers")
+    if low < frequency[0] * (1 - 1e-9) or high > frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {low:g} Hz to {high:g} Hz lies outside the response ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    logs = numpy.log10(frequency)
+    level = response_db - numpy.interp(math.log10(low), logs, response_db)
+
+    # Find the first fall through half power
+    half = 10 * math.log10(0.5)
+    below = numpy.nonzero(level <= half)[0]
+    if below.size == 0 or below[0] == 0:
+        raise MeasureError("the response never falls 3 dB below its low-frequency level")
+    index = below[0]
+    fraction = (half - level[index - 1]) / (level[index] - level[index - 1])
+    crossing = logs[index - 1] + fraction * (logs[index] - logs[index - 1])
+
+    # Refine it on a parabola through three points, because a straight line between points 50 a
+    # decade apart places the corner about 0.1 % off, which reads as 0.03 dB of shape
+    if index + 1 < logs.size:
+        parabola = numpy.polyfit(logs[index - 1:index + 2], level[index - 1:index + 2] - half, 2)
+        roots = [root.real for root in numpy.roots(parabola) if abs(root.imag) < 1e-12
+                 and logs[index - 1] <= root.real <= logs[index]]
+        if len(roots) == 1:
+            crossing = roots[0]
+    corner = 10 ** crossing
+
+    inside = (frequency >= low) & (frequency <= high)
+    deviation = numpy.abs(level[inside] - butterworth_db(frequency[inside], corner, order))
+    return float(deviation.max()), corner

@@ -19,12 +19,15 @@ Xcode TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 trim_drive code={code}
 Xfilter IN OUT VMID TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf
 
 * ADC switch, tracking while CLK is high
-Vclock CLK 0 PULSE(0 {vdd} 0 2n 2n {period/2-2n} {period})
+* The switch tracks without a break while the filter settles and starts to sample at 56 periods
+* (0.875 ms), eight periods before the record. Each clock edge costs the simulator many small steps,
+* so this halves the run, and the record's samples come out as with the clock running from zero.
+Vclock CLK 0 PULSE({vdd} 0 {56*period+period/2} 2n 2n {period/2-2n} {period})
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
 
 .ic v(VMID)={vdd/2}
 .save v(OUT) v(HOLD)
-.tran 0.1u 2.01m 0 0.2u uic
+.tran 0.1u 2.01m 0 0.5u uic
 .control
 run
 wrdata thd.dat v(OUT) v(HOLD)

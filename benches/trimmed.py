@@ -17,6 +17,8 @@ TARGET_HZ = 8000
 NOMINAL_CODE = 7
 BAND = (20, 20e3)
 FOLD_TOP = 10e6
+# response shape against an ideal third-order Butterworth of its own corner
+SHAPE_BAND = (10, 40e3)
 # The largest noise contributions printed to the log
 LISTED = 8
 
@@ -326,6 +328,10 @@ def main():
     if mode == "trim":
         figures["f3db_hz"] = number(log, r"(?m)^trimmed f3db (\S+)", "trimmed f3db")
         figures["untrimmed_hz"] = number(log, r"(?m)^untrimmed f3db (\S+)", "untrimmed f3db")
+        frequency, (response,) = measure.read_wrdata(folder / "response.dat", 1)
+        figures["shape_db"], corner = measure.shape_deviation_db(frequency, response, *SHAPE_BAND)
+        print(f"shape: corner {corner:.1f} Hz from the response, largest deviation {figures['shape_db']:.3f} dB "
+              f"from {SHAPE_BAND[0]:g} Hz to {SHAPE_BAND[1]:g} Hz", file=sys.stderr)
     elif mode == "noise":
         figures |= noise_figures(folder, log)
     else:

@@ -34,5 +34,5 @@ def test_thd_floor_of_bench_and_switch(tmp_path):
     assert post.returncode == 0, post.stderr
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", post.stdout))
     print(f"floor of the step and tolerance: {figures['thd_dbc']} dBc; held samples through the bench switch: {figures['thd_held_dbc']} dBc")
-    assert float(figures["thd_dbc"]) <= -90
+    assert float(figures["thd_dbc"]) <= -100
     assert float(figures["thd_held_dbc"]) < -60

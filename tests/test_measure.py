@@ -135,3 +135,78 @@ def test_wrong_columns_fail(tmp_path):
     path.write_text("0 1\n1e-6 1.1\n")
     with pytest.raises(measure.MeasureError, match="expected 2 signal columns"):
         measure.read_wrdata(path, 2)
+
+
+# Response shape against a Butterworth of its own corner
+SHAPE_FREQUENCY = numpy.logspace(1, 6, 251)
+
+
+def second_order_db(frequency, corner):
+    return -10 * numpy.log10(1 + (frequency / corner) ** 4)
+
+
+def bump(frequency, centre, height):
+    """A narrow bump of `height` dB on a log frequency scale"""
+    return height * numpy.exp(-(numpy.log10(frequency / centre) / 0.03) ** 2)
+
+
+@pytest.mark.parametrize("corner, gain", [(8000, 0.0), (4000, 3.42), (7680, -6.0)])
+def test_shape_of_an_ideal_butterworth_reads_zero(corner, gain):
+    print(f"ideal Butterworth at {corner} Hz with {gain} dB of passband gain")
+    deviation, found = measure.shape_deviation_db(SHAPE_FREQUENCY, gain + measure.butterworth_db(SHAPE_FREQUENCY, corner))
+    assert deviation < 0.02
+    assert found == pytest.approx(corner, rel=1e-3)
+
+
+def test_shape_of_a_second_order_response():
+    print("second-order Butterworth at 8 kHz against a third-order one of the same corner")
+    deviation, found = measure.shape_deviation_db(SHAPE_FREQUENCY, second_order_db(SHAPE_FREQUENCY, 8000))
+    # the deviation grows with frequency, so it is largest at the last point under 40 kHz
+    ratio = SHAPE_FREQUENCY[SHAPE_FREQUENCY <= 40e3].max() / 8000
+    expected = 10 * math.log10(1 + ratio ** 6) - 10 * math.log10(1 + ratio ** 4)
+    assert found == pytest.approx(8000, rel=1e-3)
+    assert deviation == pytest.approx(expected, abs=0.02)
+    assert expected == pytest.approx(13.93, abs=0.01)
+
+
+def test_shape_corner_off_by_two_is_seen():
+    print("a Butterworth at 8 kHz read against one at 4 kHz")
+    response = measure.butterworth_db(SHAPE_FREQUENCY, 8000)
+    assert measure.shape_deviation_db(SHAPE_FREQUENCY, response)[0] < 0.02
+    wrong = response - measure.butterworth_db(SHAPE_FREQUENCY, 8000) + measure.butterworth_db(SHAPE_FREQUENCY, 4000)
+    deviation, found = measure.shape_deviation_db(SHAPE_FREQUENCY, wrong)
+    assert found == pytest.approx(4000, rel=1e-3)
+    assert deviation < 0.02
+    # the same response judged at twice its corner
+    ideal_at_double = measure.butterworth_db(SHAPE_FREQUENCY, 2 * found)
+    inside = (SHAPE_FREQUENCY >= 10) & (SHAPE_FREQUENCY <= 40e3)
+    assert numpy.abs(wrong - ideal_at_double)[inside].max() > 10
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.5), (-0.5, 0.3)])
+def test_shape_takes_the_larger_deviation_in_either_order(first, second):
+    print(f"bumps of {first} dB near 15 kHz and {second} dB near 30 kHz, each on a point of the grid")
+    response = measure.butterworth_db(SHAPE_FREQUENCY, 8000)
+    response = response + bump(SHAPE_FREQUENCY, 10 ** 4.18, first) + bump(SHAPE_FREQUENCY, 10 ** 4.48, second)
+    deviation, _ = measure.shape_deviation_db(SHAPE_FREQUENCY, response)
+    assert deviation == pytest.approx(0.5, abs=0.01)
+
+
+def test_shape_ignores_what_lies_above_the_band():
+    print("a 3 dB bump at 100 kHz, outside 10 Hz to 40 kHz")
+    response = measure.butterworth_db(SHAPE_FREQUENCY, 8000) + bump(SHAPE_FREQUENCY, 1e5, 3.0)
+    assert measure.shape_deviation_db(SHAPE_FREQUENCY, response)[0] < 0.02
+
+
+@pytest.mark.parametrize("frequency, response, reason", [
+    (SHAPE_FREQUENCY[:1], numpy.zeros(1), "matching"),
+    (SHAPE_FREQUENCY, numpy.zeros(250), "matching"),
+    (SHAPE_FREQUENCY[::-1], measure.butterworth_db(SHAPE_FREQUENCY[::-1], 8000), "rise"),
+    (SHAPE_FREQUENCY, numpy.where(SHAPE_FREQUENCY > 1e5, numpy.nan, 0.0), "not numbers"),
+    (SHAPE_FREQUENCY[SHAPE_FREQUENCY < 2e4], measure.butterworth_db(SHAPE_FREQUENCY[SHAPE_FREQUENCY < 2e4], 8000), "outside"),
+    (SHAPE_FREQUENCY, numpy.zeros(251), "never falls"),
+])
+def test_shape_refuses_bad_input(frequency, response, reason):
+    print(f"bad response: {reason}")
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.shape_deviation_db(frequency, response)
