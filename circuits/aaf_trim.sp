@@ -16,13 +16,13 @@ XC1_0_1 c1_0 VSS cap_cmim w=40.83u l=40.83u
 XC1_0_2 c1_0 VSS cap_cmim w=40.83u l=40.83u
 XC1_0_3 c1_0 VSS cap_cmim w=40.83u l=40.83u
 
-* bit 0: C2 group, 2 units, series gate to OUT, shunt to N2 while off
-Xs2_0n OUT TRIM0 c2_0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
-Xs2_0p OUT trimb0 c2_0 VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-Xh2_0n c2_0 trimb0 N2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
-Xh2_0p c2_0 TRIM0 N2 VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
-XC2_0_0 N2 c2_0 cap_cmim w=40.83u l=40.83u
-XC2_0_1 N2 c2_0 cap_cmim w=40.83u l=40.83u
+* bit 0: C2 group, 2 units on OUT, series gate to N2, shunt to OUT while off
+Xs2_0n N2 TRIM0 c2_0 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+Xs2_0p N2 trimb0 c2_0 VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+Xh2_0n c2_0 trimb0 OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+Xh2_0p c2_0 TRIM0 OUT VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+XC2_0_0 c2_0 OUT cap_cmim w=40.83u l=40.83u
+XC2_0_1 c2_0 OUT cap_cmim w=40.83u l=40.83u
 
 * bit 0: C3 group, 1 unit, gate on the N3 side, plate tied to VSS while off
 Xs3_0n N3 TRIM0 c3_0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
@@ -47,15 +47,15 @@ XC1_1_5 c1_1 VSS cap_cmim w=40.83u l=40.83u
 XC1_1_6 c1_1 VSS cap_cmim w=40.83u l=40.83u
 XC1_1_7 c1_1 VSS cap_cmim w=40.83u l=40.83u
 
-* bit 1: C2 group, 4 units, series gate to OUT, shunt to N2 while off
-Xs2_1n OUT TRIM1 c2_1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-Xs2_1p OUT trimb1 c2_1 VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
-Xh2_1n c2_1 trimb1 N2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
-Xh2_1p c2_1 TRIM1 N2 VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-XC2_1_0 N2 c2_1 cap_cmim w=40.83u l=40.83u
-XC2_1_1 N2 c2_1 cap_cmim w=40.83u l=40.83u
-XC2_1_2 N2 c2_1 cap_cmim w=40.83u l=40.83u
-XC2_1_3 N2 c2_1 cap_cmim w=40.83u l=40.83u
+* bit 1: C2 group, 4 units on OUT, series gate to N2, shunt to OUT while off
+Xs2_1n N2 TRIM1 c2_1 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+Xs2_1p N2 trimb1 c2_1 VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
+Xh2_1n c2_1 trimb1 OUT VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
+Xh2_1p c2_1 TRIM1 OUT VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+XC2_1_0 c2_1 OUT cap_cmim w=40.83u l=40.83u
+XC2_1_1 c2_1 OUT cap_cmim w=40.83u l=40.83u
+XC2_1_2 c2_1 OUT cap_cmim w=40.83u l=40.83u
+XC2_1_3 c2_1 OUT cap_cmim w=40.83u l=40.83u
 
 * bit 1: C3 group, 2 units, gate on the N3 side, plate tied to VSS while off
 Xs3_1n N3 TRIM1 c3_1 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u
@@ -89,19 +89,19 @@ XC1_2_13 c1_2 VSS cap_cmim w=40.83u l=40.83u
 XC1_2_14 c1_2 VSS cap_cmim w=40.83u l=40.83u
 XC1_2_15 c1_2 VSS cap_cmim w=40.83u l=40.83u
 
-* bit 2: C2 group, 8 units, series gate to OUT, shunt to N2 while off
-Xs2_2n OUT TRIM2 c2_2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
-Xs2_2p OUT trimb2 c2_2 VDD sg13_hv_pmos w=16u l=0.45u ng=4 as=6p ad=6p ps=23u pd=23u
-Xh2_2n c2_2 trimb2 N2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
-Xh2_2p c2_2 TRIM2 N2 VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
-XC2_2_0 N2 c2_2 cap_cmim w=40.83u l=40.83u
-XC2_2_1 N2 c2_2 cap_cmim w=40.83u l=40.83u
-XC2_2_2 N2 c2_2 cap_cmim w=40.83u l=40.83u
-XC2_2_3 N2 c2_2 cap_cmim w=40.83u l=40.83u
-XC2_2_4 N2 c2_2 cap_cmim w=40.83u l=40.83u
-XC2_2_5 N2 c2_2 cap_cmim w=40.83u l=40.83u
-XC2_2_6 N2 c2_2 cap_cmim w=40.83u l=40.83u
-XC2_2_7 N2 c2_2 cap_cmim w=40.83u l=40.83u
+* bit 2: C2 group, 8 units on OUT, series gate to N2, shunt to OUT while off
+Xs2_2n N2 TRIM2 c2_2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
+Xs2_2p N2 trimb2 c2_2 VDD sg13_hv_pmos w=16u l=0.45u ng=4 as=6p ad=6p ps=23u pd=23u
+Xh2_2n c2_2 trimb2 OUT VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
+Xh2_2p c2_2 TRIM2 OUT VDD sg13_hv_pmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
+XC2_2_0 c2_2 OUT cap_cmim w=40.83u l=40.83u
+XC2_2_1 c2_2 OUT cap_cmim w=40.83u l=40.83u
+XC2_2_2 c2_2 OUT cap_cmim w=40.83u l=40.83u
+XC2_2_3 c2_2 OUT cap_cmim w=40.83u l=40.83u
+XC2_2_4 c2_2 OUT cap_cmim w=40.83u l=40.83u
+XC2_2_5 c2_2 OUT cap_cmim w=40.83u l=40.83u
+XC2_2_6 c2_2 OUT cap_cmim w=40.83u l=40.83u
+XC2_2_7 c2_2 OUT cap_cmim w=40.83u l=40.83u
 
 * bit 2: C3 group, 4 units, gate on the N3 side, plate tied to VSS while off
 Xs3_2n N3 TRIM2 c3_2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=2.4p ad=2.4p ps=9.2u pd=9.2u
@@ -153,27 +153,27 @@ XC1_3_29 c1_3 VSS cap_cmim w=40.83u l=40.83u
 XC1_3_30 c1_3 VSS cap_cmim w=40.83u l=40.83u
 XC1_3_31 c1_3 VSS cap_cmim w=40.83u l=40.83u
 
-* bit 3: C2 group, 16 units, series gate to OUT, shunt to N2 while off
-Xs2_3n OUT TRIM3 c2_3 VSS sg13_hv_nmos w=16u l=0.45u ng=4 as=6p ad=6p ps=23u pd=23u
-Xs2_3p OUT trimb3 c2_3 VDD sg13_hv_pmos w=32u l=0.45u ng=8 as=10.8p ad=10.8p ps=41.4u pd=41.4u
-Xh2_3n c2_3 trimb3 N2 VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
-Xh2_3p c2_3 TRIM3 N2 VDD sg13_hv_pmos w=16u l=0.45u ng=4 as=6p ad=6p ps=23u pd=23u
-XC2_3_0 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_1 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_2 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_3 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_4 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_5 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_6 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_7 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_8 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_9 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_10 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_11 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_12 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_13 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_14 N2 c2_3 cap_cmim w=40.83u l=40.83u
-XC2_3_15 N2 c2_3 cap_cmim w=40.83u l=40.83u
+* bit 3: C2 group, 16 units on OUT, series gate to N2, shunt to OUT while off
+Xs2_3n N2 TRIM3 c2_3 VSS sg13_hv_nmos w=16u l=0.45u ng=4 as=6p ad=6p ps=23u pd=23u
+Xs2_3p N2 trimb3 c2_3 VDD sg13_hv_pmos w=32u l=0.45u ng=8 as=10.8p ad=10.8p ps=41.4u pd=41.4u
+Xh2_3n c2_3 trimb3 OUT VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u
+Xh2_3p c2_3 TRIM3 OUT VDD sg13_hv_pmos w=16u l=0.45u ng=4 as=6p ad=6p ps=23u pd=23u
+XC2_3_0 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_1 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_2 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_3 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_4 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_5 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_6 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_7 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_8 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_9 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_10 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_11 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_12 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_13 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_14 c2_3 OUT cap_cmim w=40.83u l=40.83u
+XC2_3_15 c2_3 OUT cap_cmim w=40.83u l=40.83u
 
 * bit 3: C3 group, 8 units, gate on the N3 side, plate tied to VSS while off
 Xs3_3n N3 TRIM3 c3_3 VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=3.6p ad=3.6p ps=13.8u pd=13.8u

@@ -76,10 +76,10 @@ def trim():
         lines += units(f"C1_{bit}", f"c1_{bit}", "VSS", 4 * count)
         lines.append("")
 
-        lines.append(f"* bit {bit}: C2 group, {2 * count} units, series gate to OUT, shunt to N2 while off")
-        lines += gate(f"s2_{bit}", "OUT", f"c2_{bit}", on, off, count, 2)
-        lines += gate(f"h2_{bit}", f"c2_{bit}", "N2", off, on, count, 1)
-        lines += units(f"C2_{bit}", "N2", f"c2_{bit}", 2 * count)
+        lines.append(f"* bit {bit}: C2 group, {2 * count} units on OUT, series gate to N2, shunt to OUT while off")
+        lines += gate(f"s2_{bit}", "N2", f"c2_{bit}", on, off, count, 2)
+        lines += gate(f"h2_{bit}", f"c2_{bit}", "OUT", off, on, count, 1)
+        lines += units(f"C2_{bit}", f"c2_{bit}", "OUT", 2 * count)
         lines.append("")
 
         lines.append(f"* bit {bit}: C3 group, {count} unit{'s' * (count > 1)}, gate on the N3 side, plate tied to VSS while off")

@@ -21,6 +21,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
+    "NoMetFiller": (160, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 # cut between each metal and the next: layer, size, space, enclosure below, enclosure above
@@ -61,8 +62,9 @@ class Drawing:
         transform = pya.Trans(rotation, mirror, um(x), um(y))
         return parent.insert(pya.CellInstArray(child.cell_index(), transform))
 
-    def box(self, cell, layer, x1, y1, x2, y2):
-        cell.shapes(self.layer(layer)).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+    def box(self, cell, layer, x1, y1, x2, y2, datatype=None):
+        box = pya.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+        cell.shapes(self.layer(layer, datatype)).insert(box)
 
     def label(self, cell, metal, text, x, y):
         """Port label on the metal's text layer"""
@@ -152,72 +154,104 @@ class Mos:
 
 UNIT_SIDE = 40.83
 UNIT_PITCH = 43.0
+UNIT_GAP = UNIT_PITCH - UNIT_SIDE
 TOP_STRIPE, TOP_STRIPE_PITCH = 2.0, 4.0
 BOTTOM_STRIPE, BOTTOM_STRIPE_PITCH = 1.0, 1.6
 TOP_BUS, BOTTOM_BUS = 3.0, 2.0
+# half height of a unit's via drop
+DROP = 5.0
+
+# plate side: index in a grid entry, stripe metal, width and pitch, via to the bus, via to a unit
+SIDES = ((0, "TopMetal2", TOP_STRIPE, TOP_STRIPE_PITCH, ("TopMetal1", "TopMetal2"), ("TopMetal1", "TopMetal2")),
+         (1, "Metal4", BOTTOM_STRIPE, BOTTOM_STRIPE_PITCH, ("Metal3", "Metal4"), ("Metal4", "Metal5")))
 
 
-def mim_array(d, cell, grid, x0, y0, order):
-    """Unit cmim array from grid[row][column] = (top net, bottom net), row 0 at the bottom.
 
-    Each column carries one TopMetal2 stripe for every top-plate net in it and one Metal4 stripe
-    for every bottom-plate net; a unit drops a via onto the stripe of its own net. The stripes run
-    down past the array onto horizontal buses, TopMetal1 for top plates and Metal3 for bottom
-    plates. Returns {net: (layer, y1, y2)} of the top-plate and of the bottom-plate buses, which
-    span the array's width from x0."""
-    unit = d.pcell("cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
-    rows, columns = len(grid), len(grid[0])
-    placed = {(row, column): nets for row, line in enumerate(grid) for column, nets in enumerate(line) if nets}
-    tops = [net for net in order if any(top == net for top, _ in placed.values())]
-    bottoms = [net for net in order if any(bottom == net for _, bottom in placed.values())]
+class Bus:
+    """Horizontal bus under an array, as long as the stripes and risers that land on it"""
 
-    # Metal3 buses of the bottom plates right under the array, TopMetal1 buses of the top plates
-    # below them, so a via stack from underneath to a top bus meets no Metal3 bus on its way
-    top_buses, bottom_buses, y = {}, {}, y0 - 1.0
-    for net in bottoms:
-        bottom_buses[net] = ("Metal3", y - BOTTOM_BUS, y)
+    def __init__(self, layer, y1, y2):
+        self.layer, self.y1, self.y2 = layer, y1, y2
+        self.x1, self.x2 = math.inf, -math.inf
+
+    def reach(self, x1, x2):
+        self.x1, self.x2 = min(self.x1, x1), max(self.x2, x2)
+
+    def draw(self, d, cell):
+        d.box(cell, self.layer, self.x1, self.y1, self.x2, self.y2)
+
+
+def bus_rows(top_nets, bottom_nets, y):
+    """Buses from y down: Metal3 for the bottom plates, then TopMetal1 for the top plates"""
+    # A via stack from underneath to a top bus then meets no Metal3 bus on its way.
+    bottoms, tops = {}, {}
+    y -= 1.0
+    for net in bottom_nets:
+        bottoms[net] = Bus("Metal3", y - BOTTOM_BUS, y)
         y -= BOTTOM_BUS + 1.0
     y -= 2.0
-    for net in tops:
-        top_buses[net] = ("TopMetal1", y - TOP_BUS, y)
+    for net in top_nets:
+        tops[net] = Bus("TopMetal1", y - TOP_BUS, y)
         y -= TOP_BUS + 2.0
-    width = columns * UNIT_PITCH
-    for layer, y1, y2 in list(top_buses.values()) + list(bottom_buses.values()):
-        d.box(cell, layer, x0, y1, x0 + width, y2)
+    return tops, bottoms
 
-    for column in range(columns):
+
+def mim_array(d, cell, grid, x0, y0, top_buses, bottom_buses):
+    """Unit cmim array from grid[row][column] = (top net, bottom net) or None, row 0 at the bottom.
+
+    A column carries one TopMetal2 stripe for each top-plate net in it and one Metal4 stripe for
+    each bottom-plate net. A stripe rises from its bus to the highest unit of its net in the
+    column, and every unit drops a via onto the stripe of its own net."""
+    unit = d.pcell("cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
+    for column in range(len(grid[0])):
         left = x0 + column * UNIT_PITCH
-        column_tops = [net for net in tops if any(placed.get((row, column), ("", ""))[0] == net for row in range(rows))]
-        column_bottoms = [net for net in bottoms if any(placed.get((row, column), ("", ""))[1] == net for row in range(rows))]
-        top_x = {net: left + 1.0 + index * TOP_STRIPE_PITCH for index, net in enumerate(column_tops)}
-        bottom_x = {net: left + 1.0 + index * BOTTOM_STRIPE_PITCH for index, net in enumerate(column_bottoms)}
-        if len(column_tops) * TOP_STRIPE_PITCH > UNIT_SIDE or len(column_bottoms) * BOTTOM_STRIPE_PITCH > UNIT_SIDE:
-            raise RuntimeError(f"column {column} holds too many nets for its stripes")
-        array_top = y0 + rows * UNIT_PITCH
+        placed = [(row, line[column]) for row, line in enumerate(grid) if line[column]]
+        for row, _ in placed:
+            d.place(cell, unit, left, y0 + row * UNIT_PITCH)
 
-        # stripes down to the buses
-        for net, x in top_x.items():
-            _, y1, y2 = top_buses[net]
-            d.box(cell, "TopMetal2", x, y1, x + TOP_STRIPE, array_top - 2.0)
-            d.via(cell, "TopMetal1", "TopMetal2", x, y1, x + TOP_STRIPE, y2)
-        for net, x in bottom_x.items():
-            _, y1, y2 = bottom_buses[net]
-            d.box(cell, "Metal4", x, y1, x + BOTTOM_STRIPE, array_top - 2.0)
-            d.via(cell, "Metal3", "Metal4", x, y1, x + BOTTOM_STRIPE, y2)
+        # draw stripes and drops
+        for side, stripe, width, pitch, bus_via, drop_via in SIDES:
+            buses = top_buses if side == 0 else bottom_buses
+            nets = [net for net in buses if any(plates[side] == net for _, plates in placed)]
+            if len(nets) * pitch > UNIT_SIDE:
+                raise RuntimeError(f"column {column} holds too many nets for its stripes")
+            for index, net in enumerate(nets):
+                x = left + 1.0 + index * pitch
+                middles = [y0 + row * UNIT_PITCH + UNIT_SIDE / 2 for row, plates in placed if plates[side] == net]
+                bus = buses[net]
+                d.box(cell, stripe, x, bus.y1, x + width, max(middles) + DROP)
+                d.via(cell, *bus_via, x, bus.y1, x + width, bus.y2)
+                bus.reach(x, x + width)
+                for middle in middles:
+                    d.via(cell, *drop_via, x, middle - DROP, x + width, middle + DROP)
 
-        # units and their drops
-        for row in range(rows):
-            if (row, column) not in placed:
-                continue
-            top, bottom = placed[row, column]
-            bottom_y = y0 + row * UNIT_PITCH
-            d.place(cell, unit, left, bottom_y)
-            middle = bottom_y + UNIT_SIDE / 2
-            x = top_x[top]
-            d.via(cell, "TopMetal1", "TopMetal2", x, middle - 5.0, x + TOP_STRIPE, middle + 5.0)
-            x = bottom_x[bottom]
-            d.via(cell, "Metal4", "Metal5", x, middle - 5.0, x + BOTTOM_STRIPE, middle + 5.0)
-    return top_buses, bottom_buses
+
+def bridge(d, cell, x1, y1, x2, y2):
+    """TopMetal1 and Metal5 across the gap between two dummies, which joins their plates"""
+    d.box(cell, "TopMetal1", x1, y1, x2, y2)
+    d.box(cell, "Metal5", x1, y1, x2, y2)
+
+
+def no_fill(d, cell, x1, y1, x2, y2, front_end=True):
+    """The kit's fill blockage over a rectangle, for every metal and optionally Activ and GatPoly"""
+    # Block metal fill with NoMetFiller (160/0), which the kit's metal fillers honour. Magic reads the
+    # per-metal no-fill layers (8/23 to 134/23) as obstructions, and they hid two thirds of the
+    # ladder's wiring capacitance from its extraction, so they are not drawn.
+    d.box(cell, "NoMetFiller", x1, y1, x2, y2)
+    if not front_end:
+        return
+    d.box(cell, "Activ", x1, y1, x2, y2, datatype=23)
+
+    # The kit allows a GatPoly.nofill shape at most 400 um on a side (GFil.i), so that layer is
+    # drawn in tiles 1 um apart, with edges on whole microns from the corner.
+    tiles = []
+    for low, high in ((x1, x2), (y1, y2)):
+        count = math.ceil((high - low + 1.0) / 400.0)
+        edges = [low + round(index * (high - low + 1.0) / count) for index in range(count)] + [high + 1.0]
+        tiles.append(list(zip(edges, edges[1:])))
+    for left, right in tiles[0]:
+        for bottom, top in tiles[1]:
+            d.box(cell, "GatPoly", left, bottom, right - 1.0, top - 1.0, datatype=23)
 
 
 # Filter amplifier ------------------------------------------------------------------------------
@@ -306,8 +340,11 @@ def draw_pair(d, top, columns):
         for net, (low, high) in PAIR_TRACKS.items():
             line(d, top, columns, net, 0.0, right, y + low, y + high)
 
-    # draw tail well
+    # draw tail well, with no metal fill over the pair
+    # The well keeps Activ and GatPoly fill out already (AFil.d, GFil.e). Activ.nofill here would
+    # also cut the gates in Magic, which reads it onto its active plane.
     d.box(top, "NWell", 0.0, PAIR_Y - 1.5, right, y + 21.5)
+    no_fill(d, top, 0.0, PAIR_Y - 1.5, right, y + 21.5, front_end=False)
 
 
 def draw_loads(d, top, columns):
@@ -467,10 +504,12 @@ LADDER_PITCH = 2.0
 DIVIDER_PITCH = 3.0
 OTHER = {"top": "bottom", "bottom": "top"}
 
-# C1, C2 and C3 in 4:2:1, a palindrome so that a 3 column shift per row keeps the array point-symmetric
-CAP_SEQUENCE = [1, 2, 1, 3, 1, 2, 1]
+# Column order of C1, C2 and C3 (4:2:1), one node a column. Mirroring it puts every node's
+# centroid on the array's centre.
+LADDER_HALF = [1, 2, 1, 1, 2, 1, 3]
+LADDER_COLUMNS = LADDER_HALF + LADDER_HALF[::-1]
 CAP_NETS = {1: ("N1", "VSS"), 2: ("N2", "OUT"), 3: ("N3", "VSS")}
-CAP_ROWS, CAP_COLUMNS = 12, 14
+CAP_ROWS = 12
 
 
 class ResistorRow:
@@ -535,50 +574,58 @@ def substrate_ties(drawing, cell, x1, x2, rail_y, step):
 
 
 def capacitor_grid():
-    """Fixed units point-symmetric about the centre, with a ring of VSS dummies"""
+    """Fixed units in their columns, inside dummy columns tied to VSS"""
     dummy = ("VSS", "VSS")
-    grid = [[dummy] * (CAP_COLUMNS + 2)]
-    for row in range(CAP_ROWS):
-        line = [CAP_NETS[CAP_SEQUENCE[(column + 3 * row + 1) % 7]] for column in range(CAP_COLUMNS)]
-        grid.append([dummy] + line + [dummy])
-    grid.append([dummy] * (CAP_COLUMNS + 2))
-    return grid
+    ring = [dummy] + [None] * len(LADDER_COLUMNS) + [dummy]
+    line = [dummy] + [CAP_NETS[kind] for kind in LADDER_COLUMNS] + [dummy]
+    return [ring] + [line] * CAP_ROWS + [ring]
 
 
 def bus_to(drawing, row, position, side, bus):
     """Metal2 riser from a terminal onto a bus under the array"""
-    layer, y1, y2 = bus
-    middle = row.riser(position, side, y2)
+    middle = row.riser(position, side, bus.y2)
     # Keep the stack 1.3 um wide, so that its via arrays stay at three columns (Vn.b1).
-    if layer == "TopMetal1":
-        drawing.via(row.cell, "Metal2", "TopMetal1", middle - 0.65, y1, middle + 0.65, y2)
-    else:
-        drawing.via(row.cell, "Metal2", layer, middle - 0.4, y1, middle + 0.4, y2)
+    half = 0.65 if bus.layer == "TopMetal1" else 0.4
+    drawing.via(row.cell, "Metal2", bus.layer, middle - half, bus.y1, middle + half, bus.y2)
+    bus.reach(middle - half, middle + half)
 
 
 def draw_ladder(drawing):
     d = drawing
     cell = d.layout.create_cell("aaf_ladder")
 
-    # capacitor array and its buses
-    # The order puts the VSS stripe and bus between N3 and the other nodes, which keeps the
-    # coupling into the amplifier's input low.
-    top_buses, bottom_buses = mim_array(d, cell, capacitor_grid(), 0, 0, ["N1", "N2", "VSS", "N3", "OUT"])
-    buses = {**bottom_buses, **top_buses}
-    width = (CAP_COLUMNS + 2) * UNIT_PITCH
-    lowest = min(y1 for _, y1, _ in buses.values())
+    # draw capacitor array and buses
+    # The order puts the VSS bus between N3 and the other nodes, which keeps the coupling into the
+    # amplifier's input low.
+    grid = capacitor_grid()
+    top_buses, bottom_buses = bus_rows(["N1", "N2", "VSS", "N3"], ["VSS", "OUT"], 0.0)
+    every_bus = list(top_buses.values()) + list(bottom_buses.values())
+    mim_array(d, cell, grid, 0, 0, top_buses, bottom_buses)
+    columns, height = len(grid[0]), len(grid) * UNIT_PITCH - UNIT_GAP
+    lowest = min(bus.y1 for bus in every_bus)
 
-    # resistor strips with a dummy at each end
+    # bridge dummy rows along the ring
+    # Their plates reach VSS through the dummy columns, so no VSS stripe runs over an active unit.
+    unit = d.pcell("cmim", w=f"{UNIT_SIDE}u", l=f"{UNIT_SIDE}u")
+    for row in (0, len(grid) - 1):
+        middle = row * UNIT_PITCH + UNIT_SIDE / 2
+        for column in range(1, columns - 1):
+            d.place(cell, unit, column * UNIT_PITCH, row * UNIT_PITCH)
+        for column in range(columns - 1):
+            x = column * UNIT_PITCH + UNIT_SIDE
+            bridge(d, cell, x - 1.0, middle - DROP, x + UNIT_GAP + 1.0, middle + DROP)
+
+    # place resistor strips, a dummy at each end
     counts = {"R1": 10, "R2": 18, "R3": 18}
     starts, total = {}, 0
     for name, count in counts.items():
         starts[name] = total + 1
         total += count + 2
-    row_y = lowest - 40.0
+    row_y = lowest - float(LADDER_UNIT["l"].rstrip("u")) - 6.5
     row = ResistorRow(d, cell, LADDER_UNIT, 10.0, row_y, LADDER_PITCH, total)
     rail_y = row_y - 2.5
 
-    # series links inside each strip
+    # link units inside each strip
     ends = {}
     for name, count in counts.items():
         units = list(range(starts[name], starts[name] + count))
@@ -587,28 +634,34 @@ def draw_ladder(drawing):
             row.link(first, second, side)
         ends[name] = (units[0], OTHER[links[0][2]]), (units[-1], OTHER[links[-1][2]])
 
-    # dummies shorted to the VSS rail, which rises to both ground buses of the array
+    # short dummies to the VSS rail, which rises to both ground buses
     substrate_ties(d, cell, row.xs[0] - 2.0, row.xs[-1] + 3.0, rail_y, 8.0)
     dummies = [start + offset for name, start in starts.items() for offset in (-1, counts[name])]
     for index, dummy in enumerate(dummies):
         row.short(dummy, rail_y)
         bus_to(d, row, dummy, "bottom", (top_buses if index % 2 == 0 else bottom_buses)["VSS"])
 
-    # strip ends onto the node buses
+    # join strip ends to the node buses
+    # The N3 bus then runs from the end of R3 to the middle columns only, clear of R1 and the input.
     for name, end, node in (("R1", 1, "N1"), ("R2", 0, "N1"), ("R2", 1, "N2"), ("R3", 0, "N2"), ("R3", 1, "N3")):
         position, side = ends[name][end]
-        bus_to(d, row, position, side, buses[node])
+        bus_to(d, row, position, side, top_buses[node])
 
-    # input at the bottom edge, as far as possible from N3
+    # bring the input to the bottom edge, away from N3
     edge = rail_y - 1.5
     position, side = ends["R1"][0]
     middle = row.riser(position, side, edge)
     d.label(cell, "Metal2", "IN", middle, edge + 0.2)
 
-    # port labels at the right ends of the buses
-    for net, text in (("N1", "N1"), ("N2", "N2"), ("N3", "N3"), ("VSS", "VSS"), ("OUT", "OUT")):
-        layer, y1, y2 = top_buses[net] if net in top_buses else bottom_buses[net]
-        d.label(cell, layer, text, width - 1.5, (y1 + y2) / 2)
+    # draw buses, labelled at their right ends
+    for bus in every_bus:
+        bus.draw(d, cell)
+    for net in ("N1", "N2", "N3", "VSS", "OUT"):
+        bus = top_buses[net] if net in top_buses else bottom_buses[net]
+        d.label(cell, bus.layer, net, bus.x2 - 1.5, (bus.y1 + bus.y2) / 2)
+
+    # block fill over array and buses
+    no_fill(d, cell, -0.6, lowest, columns * UNIT_PITCH - UNIT_GAP + 0.6, height + 0.6)
     return cell
 
 
@@ -678,11 +731,23 @@ def draw_divider(drawing):
 
 TRIM_SCHEMATIC = ROOT / "circuits" / "aaf_trim.sp"
 TRIM_BITS = 4
-TRIM_ROWS, TRIM_COLUMNS = 7, 15
+TRIM_ROWS = 5
+
+# Column order of the C1, C2 and C3 groups, one family a column, mirrored about the C3 columns
+TRIM_HALF = [1, 2, 1, 1, 2, 1, 1, 2, 1, 3]
+TRIM_FAMILIES = TRIM_HALF + [3] + TRIM_HALF[::-1]
+
+# A dummy strip of 3 um keeps its TopMetal1 wider than TM1.a after the cmim PCell's inset.
+RING_WIDTH = 3.0
+
+# Bits of the switch row, left half then right half. The right half runs mirrored, so every
+# bit's C3 switches and riser sit near the middle, under the C3 columns.
+TRIM_HALVES = ((3, 1), (0, 2))
 
 # Metal3 switch rails from the array down to the switches. Each local net of a bit
 # (TRIM, trimb) or of a group (its plate) keeps to one track shared with the other bits.
-TRIM_TRACKS = ["plate", "OUT", "N3", "N2", "N1", "VDD", "VSS", "trimb", "TRIM"]
+# N3 runs between VSS and a second VSS rail, the shield.
+TRIM_TRACKS = ["plate", "OUT", "N2", "N1", "shield", "N3", "VSS", "VDD", "trimb", "TRIM"]
 TRIM_GLOBAL_NETS = ["OUT", "N3", "N2", "N1", "VDD", "VSS"]
 RAIL_WIDTH, RAIL_PITCH = 1.0, 2.0
 TRIM_TAP = 0.3
@@ -704,7 +769,7 @@ def read_schematic(path=TRIM_SCHEMATIC):
         if not fields or not fields[0].startswith("X"):
             continue
         if fields[3] == "cap_cmim":
-            units[fields[1] if fields[1] != "N2" else fields[2]] += 1
+            units[fields[1]] += 1
             continue
         name, drain, gate, source, _, model = fields[:6]
         values = dict(field.split("=") for field in fields[6:])
@@ -715,7 +780,7 @@ def read_schematic(path=TRIM_SCHEMATIC):
 
 
 def track_of(net):
-    if net in TRIM_GLOBAL_NETS:
+    if net in TRIM_GLOBAL_NETS or net == "shield":
         return net
     if net.startswith("TRIM"):
         return "TRIM"
@@ -726,32 +791,66 @@ def track_of(net):
 
 def plate_nets(group):
     """Top and bottom plate of a unit in the group"""
-    return ("N2", group) if group.startswith("c2") else (group, "VSS")
+    return (group, "OUT" if group.startswith("c2") else "VSS")
 
 
 def plate_grid(units):
     """Point-symmetric map of the groups, grid[row][column], row 0 at the bottom"""
-    centre_row, centre_column = TRIM_ROWS // 2, TRIM_COLUMNS // 2
-    grid = [[None] * TRIM_COLUMNS for _ in range(TRIM_ROWS)]
+    centre_row, centre_column = TRIM_ROWS // 2, len(TRIM_FAMILIES) // 2
+    grid = [[None] * len(TRIM_FAMILIES) for _ in range(TRIM_ROWS)]
     grid[centre_row][centre_column] = "c3_0"
-    pairs = {group: (count - (group == "c3_0")) // 2 for group, count in units.items()}
-    pairs = {group: count for group, count in pairs.items() if count}
+    for family in (1, 2, 3):
+        pairs = {group: (count - (group == "c3_0")) // 2 for group, count in units.items()
+                 if group.startswith(f"c{family}_")}
+        pairs = {group: count for group, count in pairs.items() if count}
 
-    # Sort one half of the array by distance from the centre
-    half = [(row, column) for row in range(TRIM_ROWS) for column in range(TRIM_COLUMNS)
-            if row * TRIM_COLUMNS + column < centre_row * TRIM_COLUMNS + centre_column]
-    half.sort(key=lambda place: (math.hypot(place[0] - centre_row, place[1] - centre_column),
-                                 math.atan2(place[0] - centre_row, place[1] - centre_column)))
+        # Sort the family's half of the array by distance from the centre
+        half = [(row, column) for row in range(TRIM_ROWS) for column, kind in enumerate(TRIM_FAMILIES)
+                if kind == family and (row, column) < (centre_row, centre_column)]
+        half.sort(key=lambda place: (math.hypot(place[0] - centre_row, place[1] - centre_column),
+                                     math.atan2(place[0] - centre_row, place[1] - centre_column)))
+        if len(half) != sum(pairs.values()):
+            raise RuntimeError(f"C{family} has {2 * sum(pairs.values())} paired units for {2 * len(half)} places")
 
-    # Deal the pairs in proportion to the group sizes, so every group sees every radius
-    total = sum(pairs.values())
-    dealt = Counter()
-    for step, (row, column) in enumerate(half):
-        group = max(pairs, key=lambda name: (pairs[name] * (step + 0.5) / total - dealt[name], -pairs[name]))
-        dealt[group] += 1
-        grid[row][column] = group
-        grid[TRIM_ROWS - 1 - row][TRIM_COLUMNS - 1 - column] = group
+        # Deal the pairs in proportion to the group sizes, so every group sees every radius
+        total = sum(pairs.values())
+        dealt = Counter()
+        for step, (row, column) in enumerate(half):
+            group = max(pairs, key=lambda name: (pairs[name] * (step + 0.5) / total - dealt[name], -pairs[name]))
+            dealt[group] += 1
+            grid[row][column] = group
+            grid[TRIM_ROWS - 1 - row][len(TRIM_FAMILIES) - 1 - column] = group
     return grid
+
+
+def dummy_ring(d, cell, x0, y0, rows, columns):
+    """Narrow dummies around a unit array, joined along the ring; returns its two lower corners"""
+    outer = UNIT_GAP + RING_WIDTH
+    xs = [x0 - outer] + [x0 + column * UNIT_PITCH for column in range(columns + 1)]
+    ys = [y0 - outer] + [y0 + row * UNIT_PITCH for row in range(rows + 1)]
+    widths = [RING_WIDTH] + [UNIT_SIDE] * columns + [RING_WIDTH]
+    heights = [RING_WIDTH] + [UNIT_SIDE] * rows + [RING_WIDTH]
+
+    # Place strips in ring order
+    last_x, last_y = columns + 1, rows + 1
+    places = [(i, 0) for i in range(last_x)] + [(last_x, j) for j in range(last_y)]
+    places += [(i, last_y) for i in range(last_x, 0, -1)] + [(0, j) for j in range(last_y, -1, -1)]
+    strips = [(xs[i], ys[j], widths[i], heights[j]) for i, j in places]
+    for x, y, w, h in strips[:-1]:
+        d.place(cell, d.pcell("cmim", w=f"{w:g}u", l=f"{h:g}u"), x, y)
+
+    # Bridge each strip to the next
+    # The TopMetal1 bridge keeps 0.6 um inside the strip's long edges (MIM.e).
+    for (ax, ay, aw, ah), (bx, by, bw, bh) in zip(strips, strips[1:]):
+        if ay == by:
+            x1, x2 = min(ax + aw, bx + bw) - 1.0, max(ax, bx) + 1.0
+            d.box(cell, "TopMetal1", x1, ay + 0.6, x2, ay + ah - 0.6)
+            d.box(cell, "Metal5", x1, ay - 0.6, x2, ay + ah + 0.6)
+        else:
+            y1, y2 = min(ay + ah, by + bh) - 1.0, max(ay, by) + 1.0
+            d.box(cell, "TopMetal1", ax + 0.6, y1, ax + aw - 0.6, y2)
+            d.box(cell, "Metal5", ax - 0.6, y1, ax + aw + 0.6, y2)
+    return strips[0], strips[last_x]
 
 
 class SwitchRow:
@@ -819,7 +918,7 @@ class SwitchRow:
             low, high = spans.get(net, (x1, x2))
             spans[net] = (min(low, x1), max(high, x2))
         for net, (x1, x2) in spans.items():
-            if net in TRIM_GLOBAL_NETS:
+            if net in TRIM_GLOBAL_NETS or net == "shield":
                 x1, x2 = left, right + 0.5
             else:
                 x1, x2 = x1 - 0.5, x2 + 0.5
@@ -828,27 +927,35 @@ class SwitchRow:
 
     def riser(self, net, x, bus):
         """Wide Metal2 from the net's rail up to its array bus"""
-        layer, bus_bottom, bus_top = bus
         rail_bottom, rail_top = self.rails[track_of(net)]
         d = self.drawing
-        d.box(self.cell, "Metal2", x, rail_bottom, x + TRIM_RISER, bus_top)
+        d.box(self.cell, "Metal2", x, rail_bottom, x + TRIM_RISER, bus.y2)
         d.via(self.cell, "Metal2", "Metal3", x, rail_bottom, x + TRIM_RISER, rail_top)
-        d.via(self.cell, "Metal2", layer, x, bus_bottom, x + TRIM_RISER, bus_top)
+        d.via(self.cell, "Metal2", bus.layer, x, bus.y1, x + TRIM_RISER, bus.y2)
+        bus.reach(x, x + TRIM_RISER)
         self.taps.append((net, x, x + TRIM_RISER))
+
+    def tie_shield(self, x):
+        """Metal2 strap from the VSS rail across N3 to the shield rail"""
+        d = self.drawing
+        d.box(self.cell, "Metal2", x, self.rails["VSS"][0], x + TRIM_RISER, self.rails["shield"][1])
+        for track in ("VSS", "shield"):
+            rail_bottom, rail_top = self.rails[track]
+            d.via(self.cell, "Metal2", "Metal3", x, rail_bottom, x + TRIM_RISER, rail_top)
+            self.taps.append((track, x, x + TRIM_RISER))
 
 
 def draw_trim(drawing):
     d = drawing
     top = d.layout.create_cell("aaf_trim")
     switches, units = read_schematic()
+    groups = plate_grid(units)
 
-    # Place the unit array with its Metal5 edge on x = 0
-    grid = [[plate_nets(group) for group in line] for line in plate_grid(units)]
-    order = ["VSS"] + [f"c2_{bit}" for bit in range(TRIM_BITS)]
-    order += [f"c{kind}_{bit}" for kind in (1, 3) for bit in range(TRIM_BITS)] + ["N2"]
-    top_buses, bottom_buses = mim_array(d, top, grid, 0.6, 0.0, order)
+    # Set the buses under the ring, the short C3 buses nearest the array
+    plates = [f"c{kind}_{bit}" for kind in (3, 2, 1) for bit in range(TRIM_BITS)]
+    top_buses, bottom_buses = bus_rows(plates, ["VSS", "OUT"], -UNIT_GAP - RING_WIDTH)
     buses = {**top_buses, **bottom_buses}
-    lowest = min(y1 for _, y1, _ in buses.values())
+    lowest = min(bus.y1 for bus in buses.values())
 
     # Set the rails under the buses
     rail_top = lowest - 4.0
@@ -856,36 +963,69 @@ def draw_trim(drawing):
     row = SwitchRow(d, top, row_y, rail_top)
     bottom = row_y - 3.0
 
-    # Join VSS and N2 to their buses
+    # Join VSS and OUT to their buses
     x = 1.0
-    for net in ("VSS", "N2"):
+    row.tie_shield(x)
+    for net in ("VSS", "OUT"):
         row.riser(net, x, buses[net])
         x += TRIM_RISER + 1.5
 
     members = {1: ["Xs1_{}n", "Xt1_{}", "Xs1_{}p"],
                2: ["Xs2_{}n", "Xh2_{}n", "Xs2_{}p", "Xh2_{}p"],
                3: ["Xs3_{}n", "Xt3_{}", "Xs3_{}p"]}
-    for bit in range(TRIM_BITS):
-        # Bring the trim input to the lower edge
-        trim = f"TRIM{bit}"
-        d.box(top, "Metal2", x, bottom, x + TRIM_TAP, row_y)
-        row.tap(trim, x, row_y)
-        d.label(top, "Metal2", trim, x + TRIM_TAP / 2, bottom + 0.5)
-        x += 2.0
+    for half, bits in enumerate(TRIM_HALVES):
+        if half:
+            middle = x
+        for bit in bits:
+            steps = ["input", "inverter", 1, 2, 3]
+            for step in reversed(steps) if half else steps:
+                if step == "input":
+                    # Bring the trim input to the lower edge
+                    trim = f"TRIM{bit}"
+                    d.box(top, "Metal2", x, bottom, x + TRIM_TAP, row_y)
+                    row.tap(trim, x, row_y)
+                    d.label(top, "Metal2", trim, x + TRIM_TAP / 2, bottom + 0.5)
+                    x += 2.0
+                elif step == "inverter":
+                    # Draw the bit's inverter
+                    x = row.cluster(x, [switches[f"Xinv{bit}n"], switches[f"Xinv{bit}p"]])
+                else:
+                    # Draw the group's riser and switches
+                    plate = f"c{step}_{bit}"
+                    row.riser(plate, x, buses[plate])
+                    x = row.cluster(x + TRIM_RISER + 1.5, [switches[name.format(bit)] for name in members[step]])
 
-        # Draw the inverter and the group switches
-        x = row.cluster(x, [switches[f"Xinv{bit}n"], switches[f"Xinv{bit}p"]])
-        for kind, names in members.items():
-            plate = f"c{kind}_{bit}"
-            row.riser(plate, x, buses[plate])
-            x = row.cluster(x + TRIM_RISER + 1.5, [switches[name.format(bit)] for name in names])
-
+    row.tie_shield(x)
+    x += TRIM_RISER
     row.draw_rails(0.0, x)
+
+    # Centre the unit array over the middle of the row
+    x0 = middle - len(TRIM_FAMILIES) // 2 * UNIT_PITCH - UNIT_SIDE / 2
+    grid = [[plate_nets(group) for group in line] for line in groups]
+    mim_array(d, top, grid, x0, 0.0, top_buses, bottom_buses)
+    corners = dummy_ring(d, top, x0, 0.0, TRIM_ROWS, len(TRIM_FAMILIES))
+
+    # Tie the ring to the VSS bus at its lower corners
+    # The stack is 1.3 um wide, which keeps its Via3 and Via4 arrays at three columns (V3.b1, V4.b1).
+    vss = bottom_buses["VSS"]
+    for x, y, width, _ in corners:
+        centre = x + width / 2
+        d.box(top, "TopMetal1", x + 0.6, vss.y1, x + width - 0.6, y + 1.0)
+        d.box(top, "Metal5", x - 0.6, vss.y1, x + width + 0.6, y)
+        d.via(top, "Metal3", "TopMetal1", centre - 0.65, vss.y1, centre + 0.65, vss.y2)
+        vss.reach(centre - 0.65, centre + 0.65)
+    for bus in buses.values():
+        bus.draw(d, top)
 
     # Label the rails at the left edge
     for net in TRIM_GLOBAL_NETS:
         rail_bottom, rail_top = row.rails[net]
         d.label(top, "Metal3", net, 0.5, (rail_bottom + rail_top) / 2)
+
+    # Block fill over the array and its buses
+    outer = UNIT_GAP + RING_WIDTH + 0.6
+    no_fill(d, top, x0 - outer, lowest, x0 + len(TRIM_FAMILIES) * UNIT_PITCH - UNIT_GAP + outer,
+            TRIM_ROWS * UNIT_PITCH - UNIT_GAP + outer)
     return top
 
 
