@@ -355,16 +355,16 @@ The amplifier, divider, ladder and trim bank are drawn by one KLayout script fro
      - 2,074
      - 0
    * - aaf_ladder
-     - 462,347
+     - 461,293
      - 373,428, with its ring of 56 dummy units
    * - aaf_trim
-     - 252,707
-     - 175,044
+     - 295,398
+     - 181,450, with its ring of dummy strips
    * - core
-     - 748,411
-     - 564,097
+     - 790,048
+     - 570,503
 
-The core holds 3.2 times the kit's recommended MIM total per chip (rule MIM.gR, 174,800 um2), because the noise row can't be met with less capacitance. The chip's integrator must allow for 564,097 um2 of MIM in this IP alone.
+The core holds 3.3 times the kit's recommended MIM total per chip (rule MIM.gR, 174,800 um2), because the noise row can't be met with less capacitance. The chip's integrator must allow for 570,503 um2 of MIM in this IP alone.
 
 The real-number model
 ---------------------

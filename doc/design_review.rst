@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - high
      - None that keeps the noise limit. The core is sized for noise, and MIM.gR stays open.
      - the layout script's MIM total and the drawn core's DRC run
-     - The drawn leaves hold 564,097 um2 of MIM (ladder 373,428 with its 56 dummies, trim bank 175,044, amplifier 15,625). The core's DRC run reports MIM.gR on the ladder, the trim bank and the amplifier, because the deck adds up the MIM of every listed cell, and no other error. On the pending list.
+     - The drawn leaves hold 570,503 um2 of MIM (ladder 373,428 with its 56 dummies, trim bank 181,450 with its ring of dummy strips, amplifier 15,625). The core's DRC run reports MIM.gR on the ladder, the trim bank and the amplifier, because the deck adds up the MIM of every listed cell, and no other error. On the pending list.
    * - R4
      - Broadband noise at OUT above 32 kHz folds into the 64 kS/s samples, so the samples carry more noise than .noise reports.
      - medium

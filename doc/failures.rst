@@ -93,6 +93,12 @@ MIM total over the listed cells
 Coupling between the ladder nodes
    The first extraction of the ladder gave 0.71 pF from N2 to N3 and 0.46 pF from N1 to N3, mostly between the neighbouring TopMetal2 stripes that run the whole height of every column. N3 is the amplifier's input and the highest-impedance node. The stripes and buses are now ordered N1, N2, VSS, N3, so the ground stripe stands between N3 and the other nodes, and the coupling into N3 fell from 1.17 pF to 0.73 pF (N2 to N3 0.20 pF, N1 to N3 0.53 pF). The function row at ff_hot read 38.7 dB before and 38.9 dB after, against 35 dB.
 
+No-fill layers in the extraction
+   With the kit's per-metal no-fill layers (8/23 to 134/23) over the arrays and the input pair, the extracted wiring capacitance of the ladder fell from 3.15 pF to 0.98 pF (N1 to N2 from 286 fF to 0.3 fF) and that of the amplifier from 1.58 pF to 1.04 pF. Magic reads these layers as obstructions that fill the space between the wires, and its extraction finds no coupling across them. Activ.nofill over the input pair also cut every gate in LVS, because Magic puts it on the plane that holds the poly. Metal fill is now blocked with the kit's NoMetFiller layer (160/0), which the kit's fillers honour and which leaves the extraction unchanged. Activ.nofill and GatPoly.nofill are drawn over the arrays only, where they change nothing in the extraction, and the pair's n-well keeps Activ and GatPoly fill out already.
+
+Size of the GatPoly no-fill shapes
+   GatPoly.nofill drawn over a whole array failed GFil.i, which allows at most 400 um on a side. It is drawn in tiles 1 um apart.
+
 Real-number model
 -----------------
 

@@ -38,9 +38,9 @@ The reference's ground is split in two. C1 and C3 return to VSS, which is an AC 
 Impedance level, area and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The reference holds the total capacitance fixed (300 pF in its third-order examples) and lets the resistors follow from R1 = 1/(w0 C1). On a board that capacitance costs little. On chip the MIM capacitor gives 1.5 fF/um2, so the ladder's 540.4 pF takes 360,000 um2 by itself (373,428 um2 drawn with its dummy ring), and the trim bank adds 175,044 um2.
+The reference holds the total capacitance fixed (300 pF in its third-order examples) and lets the resistors follow from R1 = 1/(w0 C1). On a board that capacitance costs little. On chip the MIM capacitor gives 1.5 fF/um2, so the ladder's 540.4 pF takes 360,000 um2 by itself (373,428 um2 drawn with its dummy ring), and the trim bank adds 181,450 um2 with its dummy strips.
 
-At a fixed corner and response the resistors scale as 1/C, and the ladder's noise power as kT/C. The 400 kOhm of the ladder has a thermal noise of 81 nV/rtHz (4kTR at 27 C), and its share of the input-referred noise from 20 Hz to 20 kHz is 13.5 uVrms at tt. Half the capacitance would raise that share to about 19 uVrms, nearly the whole 20 uVrms of the specification. This is why the core holds 3.2 times the kit's recommended MIM total per chip (rule MIM.gR), and why the stretch bound of 14 uVrms would need about 1.5 times the capacitance.
+At a fixed corner and response the resistors scale as 1/C, and the ladder's noise power as kT/C. The 400 kOhm of the ladder has a thermal noise of 81 nV/rtHz (4kTR at 27 C), and its share of the input-referred noise from 20 Hz to 20 kHz is 13.5 uVrms at tt. Half the capacitance would raise that share to about 19 uVrms, nearly the whole 20 uVrms of the specification. This is why the core holds 3.3 times the kit's recommended MIM total per chip (rule MIM.gR), and why the stretch bound of 14 uVrms would need about 1.5 times the capacitance.
 
 Trim against tolerances
 ~~~~~~~~~~~~~~~~~~~~~~~

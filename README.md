@@ -68,7 +68,7 @@ Each block is one file in `circuits/`. The divider, ladder and trim bank are reg
 | aaf_core | IN OUT VMB VBP TRIM0..3 VDD VSS | amplifier, divider, ladder and trim, with estimated wires between them |
 | aaf | IN OUT VMID TRIM0..3 VDD VSS | core, bias and buffer |
 
-The amplifier, divider, ladder and trim bank are drawn. Their areas from signoff's LVS check are 31,283 um2, 2,074 um2, 462,347 um2 and 252,707 um2. The bias and the buffer are not drawn.
+The amplifier, divider, ladder and trim bank are drawn. Their areas from signoff's LVS check are 31,283 um2, 2,074 um2, 461,293 um2 and 295,398 um2. The bias and the buffer are not drawn.
 
 Every current in the amplifier and the buffer is a copy of the bias unit, which the startup bench measured at 5.01 uA at tt, 3.88 uA at ss_cold and 6.64 uA at ff_hot. The output stages therefore run at 50 uA (amplifier) and 40 uA (buffer) at tt, and about 23 % less at ss_cold. The divider has a VSS port that the plan did not give it, because each rppd has a substrate terminal that must be tied.
 
@@ -84,17 +84,23 @@ Every current in the amplifier and the buffer is a copy of the bias unit, which 
 
 C3 holds (24 + code) units, C2 twice and C1 four times that. Choose the code at 27 C and 3.3 V for the die's process, as the trim bench does by bisection. On the extracted core the nearest code to 8 kHz was 5 at tt, 0 at ss_cold and 12 at ff_hot. A code change is a mode change, and the filter settles from it.
 
-The core uses 273 MIM units (684 pF), and the ladder's ring of 56 dummy units brings the drawn MIM to 564,097 um2: 373,428 um2 in the ladder, 175,044 um2 in the trim bank and 15,625 um2 in the amplifier. That is 3.2 times the kit's recommended MIM total per chip (rule MIM.gR, 174,800 um2), because the noise row cannot be met with less capacitance. The integrator of the chip must allow for it.
+The core uses 273 MIM units (684 pF), and the dummies around the two arrays bring the drawn MIM to 570,503 um2: 373,428 um2 in the ladder, 181,450 um2 in the trim bank and 15,625 um2 in the amplifier. That is 3.3 times the kit's recommended MIM total per chip (rule MIM.gR, 174,800 um2), because the noise row cannot be met with less capacitance. The integrator of the chip must allow for it.
 
 ## Layout
 
-`layout/aaf_core.py` draws the four leaves from the kit's PCells into `build/gds/` and places them side by side in `aaf_core.gds` for the plot below. The ladder's 168 fixed units share one centroid in a 12 by 14 array with a ring of dummies tied to VSS. The trim bank's 105 units form a 15 by 7 array that is point-symmetric about bit 0's C3 unit. The amplifier's input pair is eight 200/2 units a side in common centroid, in one n-well on TAIL, and the divider interleaves RF and RG in one row. Every unit capacitor drops a via onto a stripe of its own net over its column, and the stripes run down to horizontal buses under the array. The ground stripe stands between N3 and the other ladder nodes.
+`layout/aaf_core.py` draws the four leaves from the kit's PCells into `build/gds/` and places them side by side in `aaf_core.gds` for the plot below. The amplifier's input pair is eight 200/2 units a side in common centroid, in one n-well on TAIL, and the divider interleaves RF and RG in one row.
+
+The ladder's 168 fixed units stand in a 12 by 14 array with one node a column, in the mirrored order C1 C2 C1 C1 C2 C1 C3 C3 C1 C2 C1 C1 C2 C1, which puts every node's centroid on the array's centre. A ring of 56 dummy units tied to VSS surrounds the array. The dummies of its top and bottom rows are bridged along the ring to the two dummy columns, which carry the only VSS stripes.
+
+The trim bank's 105 units stand in 5 rows of 21 columns with one family a column (12 C1, 6 C2 and 3 C3 columns, mirrored, the C3 columns in the middle). Each bit's C1, C2 and C3 groups are point-symmetric about bit 0's C3 unit at the centre, dealt by radius in proportion to their sizes. A ring of 3 um MIM strips tied to VSS gives every unit the same neighbours. The C2 trim units keep their bottom plates on OUT at every code, and in the switch row N3's rail runs between two VSS rails.
+
+Every unit drops a via onto a stripe of its own net, and a stripe rises from its bus under the array only to the highest unit of that net in its column. Each bus is only as long as its stripes and its riser need, so the N3 bus of the ladder runs from the end of R3 to the middle columns and stays clear of R1 and IN. Metal fill is blocked over both arrays with their buses and over the amplifier's input pair by the kit's NoMetFiller layer (160/0), which the kit's fillers honour, and Activ and GatPoly fill over the arrays by Activ.nofill and GatPoly.nofill. The per-metal no-fill layers (8/23 to 134/23) are not drawn, because Magic reads them as obstructions and its extraction then loses most of the coupling between the wires that they surround.
 
 ![Drawn core: amplifier, divider, ladder and trim bank from left to right](doc/layout.png)
 
 The plot is generated by `layout/plot.py` (`make plot`) from the GDS that `make layout` builds.
 
-Every leaf passes the kit's DRC with no error but MIM.gR, and LVS matches. `layout/rules.py` measures two of the kit's rules on the drawn leaves itself, as a check for these notes and not as a replacement for the DRC. In the run above the farthest N+ area outside an n-well lay 12.07 um from a substrate tie (trim bank) against 20 um (LU.b), and the smallest space beside a wide line was 0.60 um on Metal4 against 0.24 um.
+Every leaf passes the kit's DRC with no error but MIM.gR, and LVS matches. `layout/rules.py` measures two of the kit's rules on the drawn leaves itself, as a check for these notes and not as a replacement for the DRC. On the present drawing the farthest N+ area outside an n-well lies 12.07 um from a substrate tie (trim bank) against 20 um (LU.b), and the smallest space beside a wide line is 0.97 um on Metal5 against 0.6 um.
 
 ## Model
 
