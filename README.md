@@ -121,7 +121,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | the ladder instance returns C2's fixed part to VSS instead of OUT | aaf | model_f3db, because the model is built from the leaves |
 | the bias's start-up injector is left on a net of its own | aaf | startup |
 | the far end of R3 lands on the N2 bus in the layout script | aaf_core | LVS |
-| one C3 unit of the ladder trades places with the C1 unit above it in the layout script | aaf_core | centroid_offset (1.792 um) |
+| one C3 unit of the ladder trades places with the C1 unit beside it in the layout script | aaf_core | centroid_offset (1.792 um) |
 
 ## Building and testing
 
