@@ -4,56 +4,56 @@
 .subckt aaf_ladder IN N1 N2 N3 OUT VSS
 
 * R1, 10 units in series
-XR1_0 IN r1_1 VSS rppd w=1u l=33.5u b=0
-XR1_1 r1_1 r1_2 VSS rppd w=1u l=33.5u b=0
-XR1_2 r1_2 r1_3 VSS rppd w=1u l=33.5u b=0
-XR1_3 r1_3 r1_4 VSS rppd w=1u l=33.5u b=0
-XR1_4 r1_4 r1_5 VSS rppd w=1u l=33.5u b=0
-XR1_5 r1_5 r1_6 VSS rppd w=1u l=33.5u b=0
-XR1_6 r1_6 r1_7 VSS rppd w=1u l=33.5u b=0
-XR1_7 r1_7 r1_8 VSS rppd w=1u l=33.5u b=0
-XR1_8 r1_8 r1_9 VSS rppd w=1u l=33.5u b=0
-XR1_9 r1_9 N1 VSS rppd w=1u l=33.5u b=0
+XR1_0 IN r1_1 VSS rppd w=1u l=33.17u b=0
+XR1_1 r1_1 r1_2 VSS rppd w=1u l=33.17u b=0
+XR1_2 r1_2 r1_3 VSS rppd w=1u l=33.17u b=0
+XR1_3 r1_3 r1_4 VSS rppd w=1u l=33.17u b=0
+XR1_4 r1_4 r1_5 VSS rppd w=1u l=33.17u b=0
+XR1_5 r1_5 r1_6 VSS rppd w=1u l=33.17u b=0
+XR1_6 r1_6 r1_7 VSS rppd w=1u l=33.17u b=0
+XR1_7 r1_7 r1_8 VSS rppd w=1u l=33.17u b=0
+XR1_8 r1_8 r1_9 VSS rppd w=1u l=33.17u b=0
+XR1_9 r1_9 N1 VSS rppd w=1u l=33.17u b=0
 
 * R2, 18 units in series
-XR2_0 N1 r2_1 VSS rppd w=1u l=33.5u b=0
-XR2_1 r2_1 r2_2 VSS rppd w=1u l=33.5u b=0
-XR2_2 r2_2 r2_3 VSS rppd w=1u l=33.5u b=0
-XR2_3 r2_3 r2_4 VSS rppd w=1u l=33.5u b=0
-XR2_4 r2_4 r2_5 VSS rppd w=1u l=33.5u b=0
-XR2_5 r2_5 r2_6 VSS rppd w=1u l=33.5u b=0
-XR2_6 r2_6 r2_7 VSS rppd w=1u l=33.5u b=0
-XR2_7 r2_7 r2_8 VSS rppd w=1u l=33.5u b=0
-XR2_8 r2_8 r2_9 VSS rppd w=1u l=33.5u b=0
-XR2_9 r2_9 r2_10 VSS rppd w=1u l=33.5u b=0
-XR2_10 r2_10 r2_11 VSS rppd w=1u l=33.5u b=0
-XR2_11 r2_11 r2_12 VSS rppd w=1u l=33.5u b=0
-XR2_12 r2_12 r2_13 VSS rppd w=1u l=33.5u b=0
-XR2_13 r2_13 r2_14 VSS rppd w=1u l=33.5u b=0
-XR2_14 r2_14 r2_15 VSS rppd w=1u l=33.5u b=0
-XR2_15 r2_15 r2_16 VSS rppd w=1u l=33.5u b=0
-XR2_16 r2_16 r2_17 VSS rppd w=1u l=33.5u b=0
-XR2_17 r2_17 N2 VSS rppd w=1u l=33.5u b=0
+XR2_0 N1 r2_1 VSS rppd w=1u l=33.17u b=0
+XR2_1 r2_1 r2_2 VSS rppd w=1u l=33.17u b=0
+XR2_2 r2_2 r2_3 VSS rppd w=1u l=33.17u b=0
+XR2_3 r2_3 r2_4 VSS rppd w=1u l=33.17u b=0
+XR2_4 r2_4 r2_5 VSS rppd w=1u l=33.17u b=0
+XR2_5 r2_5 r2_6 VSS rppd w=1u l=33.17u b=0
+XR2_6 r2_6 r2_7 VSS rppd w=1u l=33.17u b=0
+XR2_7 r2_7 r2_8 VSS rppd w=1u l=33.17u b=0
+XR2_8 r2_8 r2_9 VSS rppd w=1u l=33.17u b=0
+XR2_9 r2_9 r2_10 VSS rppd w=1u l=33.17u b=0
+XR2_10 r2_10 r2_11 VSS rppd w=1u l=33.17u b=0
+XR2_11 r2_11 r2_12 VSS rppd w=1u l=33.17u b=0
+XR2_12 r2_12 r2_13 VSS rppd w=1u l=33.17u b=0
+XR2_13 r2_13 r2_14 VSS rppd w=1u l=33.17u b=0
+XR2_14 r2_14 r2_15 VSS rppd w=1u l=33.17u b=0
+XR2_15 r2_15 r2_16 VSS rppd w=1u l=33.17u b=0
+XR2_16 r2_16 r2_17 VSS rppd w=1u l=33.17u b=0
+XR2_17 r2_17 N2 VSS rppd w=1u l=33.17u b=0
 
 * R3, 18 units in series
-XR3_0 N2 r3_1 VSS rppd w=1u l=33.5u b=0
-XR3_1 r3_1 r3_2 VSS rppd w=1u l=33.5u b=0
-XR3_2 r3_2 r3_3 VSS rppd w=1u l=33.5u b=0
-XR3_3 r3_3 r3_4 VSS rppd w=1u l=33.5u b=0
-XR3_4 r3_4 r3_5 VSS rppd w=1u l=33.5u b=0
-XR3_5 r3_5 r3_6 VSS rppd w=1u l=33.5u b=0
-XR3_6 r3_6 r3_7 VSS rppd w=1u l=33.5u b=0
-XR3_7 r3_7 r3_8 VSS rppd w=1u l=33.5u b=0
-XR3_8 r3_8 r3_9 VSS rppd w=1u l=33.5u b=0
-XR3_9 r3_9 r3_10 VSS rppd w=1u l=33.5u b=0
-XR3_10 r3_10 r3_11 VSS rppd w=1u l=33.5u b=0
-XR3_11 r3_11 r3_12 VSS rppd w=1u l=33.5u b=0
-XR3_12 r3_12 r3_13 VSS rppd w=1u l=33.5u b=0
-XR3_13 r3_13 r3_14 VSS rppd w=1u l=33.5u b=0
-XR3_14 r3_14 r3_15 VSS rppd w=1u l=33.5u b=0
-XR3_15 r3_15 r3_16 VSS rppd w=1u l=33.5u b=0
-XR3_16 r3_16 r3_17 VSS rppd w=1u l=33.5u b=0
-XR3_17 r3_17 N3 VSS rppd w=1u l=33.5u b=0
+XR3_0 N2 r3_1 VSS rppd w=1u l=33.17u b=0
+XR3_1 r3_1 r3_2 VSS rppd w=1u l=33.17u b=0
+XR3_2 r3_2 r3_3 VSS rppd w=1u l=33.17u b=0
+XR3_3 r3_3 r3_4 VSS rppd w=1u l=33.17u b=0
+XR3_4 r3_4 r3_5 VSS rppd w=1u l=33.17u b=0
+XR3_5 r3_5 r3_6 VSS rppd w=1u l=33.17u b=0
+XR3_6 r3_6 r3_7 VSS rppd w=1u l=33.17u b=0
+XR3_7 r3_7 r3_8 VSS rppd w=1u l=33.17u b=0
+XR3_8 r3_8 r3_9 VSS rppd w=1u l=33.17u b=0
+XR3_9 r3_9 r3_10 VSS rppd w=1u l=33.17u b=0
+XR3_10 r3_10 r3_11 VSS rppd w=1u l=33.17u b=0
+XR3_11 r3_11 r3_12 VSS rppd w=1u l=33.17u b=0
+XR3_12 r3_12 r3_13 VSS rppd w=1u l=33.17u b=0
+XR3_13 r3_13 r3_14 VSS rppd w=1u l=33.17u b=0
+XR3_14 r3_14 r3_15 VSS rppd w=1u l=33.17u b=0
+XR3_15 r3_15 r3_16 VSS rppd w=1u l=33.17u b=0
+XR3_16 r3_16 r3_17 VSS rppd w=1u l=33.17u b=0
+XR3_17 r3_17 N3 VSS rppd w=1u l=33.17u b=0
 
 * C1 fixed part, 96 units, bottom plate on VSS
 XC1_0 N1 VSS cap_cmim w=40.83u l=40.83u

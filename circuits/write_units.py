@@ -6,7 +6,7 @@ from pathlib import Path
 
 # Units
 CAP_SIDE = "40.83u"          # cap_cmim, 2.507 pF at tt
-LADDER_UNIT = "w=1u l=33.5u"  # rppd, 8.675 kOhm at tt
+LADDER_UNIT = "w=1u l=33.17u"  # rppd, 8.592 kOhm at tt, its length set to centre the trim
 DIVIDER_UNIT = "w=2u l=5.07u"  # rppd, 689.7 Ohm at tt
 
 # Ladder: R1 = 10, R2 = R3 = 18 units; fixed C1, C2, C3 = 96, 48, 24 units

@@ -498,7 +498,7 @@ def draw_opamp(drawing):
 
 # Ladder and divider -------------------------------------------------------------------------------
 
-LADDER_UNIT = {"w": "1u", "l": "33.5u", "b": 0}
+LADDER_UNIT = {"w": "1u", "l": "33.17u", "b": 0}
 DIVIDER_UNIT = {"w": "2u", "l": "5.07u", "b": 0}
 LADDER_PITCH = 2.0
 DIVIDER_PITCH = 3.0
