@@ -14,7 +14,7 @@ Kulla-taper is a third-order Butterworth low-pass filter with its -3 dB corner a
      - Drawn as
    * - R1
      - 86.75 kOhm on chip, 87.75 kOhm with the 1 kOhm source
-     - 10 rppd units of 8.675 kOhm
+     - 10 rppd units of 8.592 kOhm, 1 % under the design value, which re-centres the trim on the drawn core
    * - R2, R3
      - 156.1 kOhm each
      - 18 units each
@@ -63,7 +63,7 @@ The untapered ladder has rho2 = rho3 = 1, so C1 = C2 = C3 = 180.1 pF, the same 5
 
 The same steps with the coefficients of the reference's equation (15) give rows 2 and 4 of its Table 8 to within 0.01 (r2 = 1.48, r3 = 0.14 and beta = 2.0, and r2 = 2.59, r3 = 2.44 and beta = 1.41), provided the table's w0 column is read at four times its printed value.
 
-With the real amplifier the exact values put the corner at 7910 Hz, 1.1 % low. The drawn strings of the untapered ladder are therefore 1.12 % below the values above (R1 169.9 kOhm on chip, R2 160.5 kOhm, R3 47.48 kOhm). The tapered ladder keeps the IP's strings, which land at 7938 Hz.
+With the real amplifier the exact values put the corner at 7910 Hz, 1.1 % low. The drawn strings of the untapered ladder are therefore 1.12 % below the values above (R1 169.9 kOhm on chip, R2 160.5 kOhm, R3 47.48 kOhm). The tapered ladder keeps the IP's strings as they stood before the trim was re-centred on the drawn core (units 33.5 um long, against 33.17 um now), which land at 7938 Hz.
 
 .. list-table:: Test ladders, rppd units 1 um wide
    :header-rows: 1

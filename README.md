@@ -63,7 +63,7 @@ Each block is one file in `circuits/`. The divider, ladder and trim bank are reg
 | aaf_opamp | INP INN OUT VBP VDD VSS | PMOS-input two-stage Miller amplifier, 3200 um2 input devices, 23 pF Miller capacitor in four MIM devices |
 | aaf_buffer | IN OUT VBP VDD VSS | two-stage unity-gain buffer of VMID |
 | aaf_divider | OUT INN VMB VSS | RF 14 and RG 29 units of 690 Ohm |
-| aaf_ladder | IN N1 N2 N3 OUT VSS | R1 10, R2 and R3 18 units of 8.675 kOhm, fixed 96, 48 and 24 units of C1, C2, C3 |
+| aaf_ladder | IN N1 N2 N3 OUT VSS | R1 10, R2 and R3 18 units of 8.592 kOhm, fixed 96, 48 and 24 units of C1, C2, C3 |
 | aaf_trim | N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS | binary groups of switched units, transmission gates, one inverter a bit |
 | aaf_core | IN OUT VMB VBP TRIM0..3 VDD VSS | amplifier, divider, ladder and trim, with estimated wires between them |
 | aaf | IN OUT VMID TRIM0..3 VDD VSS | core, bias and buffer |
