@@ -100,6 +100,11 @@ Xladder IN N1 N2 N3 OUT 0 aaf_ladder
 Xtrim N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf_trim
 Xdivider OUT INN VMB 0 aaf_divider
 
+* Start the bit inverters at their code's levels. With every node held, Newton and both kinds of
+* stepping still failed at code 9 on the extracted trim bank and fell back to a transient point.
+.nodeset v(Xtrim.trimb0)={vdd*(1-(code-2*floor(code/2)))} v(Xtrim.trimb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
++ v(Xtrim.trimb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))} v(Xtrim.trimb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
+
 * the core's estimated wires between leaves
 Cwire_n1 N1 0 30f
 Cwire_n2 N2 0 30f

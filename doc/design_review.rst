@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. A third review read the sections Layout and Model of the plan before the core was drawn and added cases L1 to L3, of which L3 belongs to the drawn core and L1 and L2 to the model. The table keeps each finding with the run or test that covers it and its result. The results of R1 to S2 are from the schematic before the core was drawn, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run. The results of R3 and L3 are from the drawn core, in the clean-clone run of `.ci/run` that the README reports, which also gives every row again on the extracted leaves.
+The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. A third review read the sections Layout and Model of the plan before the core was drawn and added cases L1 to L3, of which L3 belongs to the drawn core and L1 and L2 to the model. A fourth review read the first drawn core, its extraction and the first model once they had landed, and added cases D1 to D8 and M1 to M5. A fifth review read the revised plan and added P1 to P4. Cases D1 to D6, P2 and P3 belong to the second drawing of the core and are in the table below; the others belong to later work. The table keeps each finding with the run or test that covers it and its result. The results of R1 to S2 are from the schematic before the core was drawn, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run. The results of R3 and L3 are from the drawn core, in the clean-clone run of `.ci/run` that the README reports, which also gives every row again on the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +85,54 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - The thd bench settles for 1 ms. Precharging the ladder did not help, because the start of the tone dominates.
      - thd bench at ss_cold, code 15, read after 0.5, 1.0 and 1.5 ms
      - -69.35 dBc after 0.5 ms, -77.42 after 1.0 ms and -77.44 after 1.5 ms.
+   * - D1
+     - The first drawing's wiring spent the trim's headroom. Code 7 read 7428 Hz at tt (-7.1 %), the search chose code 0 at ss_cold, and ss at 85 C read 7742 Hz against 7680 Hz. N3's stripe ran over N1's and N2's plates (N1 to N3 0.53 pF, N1 to N2 1.16 pF), and N2 saw 4.1 pF to VSS at code 0 and 1.0 pF at code 15 from the switched C2 bottom plates.
+     - high
+     - Each ladder column holds one node, every stripe runs over its own units only, the C2 trim units are turned round (P2), and the trim is re-centred by the rppd unit's length (P3). The f3db row is also held at -20 C and 85 C (f3db_temperature).
+     - f3db, f3db_mismatch and f3db_temperature at every corner; the crossings on the extraction with 16 mismatch samples at ss_hot_low and ff_slow_passives; `make capacitance` before and after
+     - RESULT_D1
+   * - D2
+     - Against an ideal third-order Butterworth of its own corner, the first drawing's response departed by 0.46 dB to 0.76 dB between 12 kHz and 40 kHz, against 0.04 dB on the schematic.
+     - medium
+     - The wiring of D1, which was the cause.
+     - shape_db of the trim bench at every corner, sample and temperature, held by a goal of 0.2 dB through the stretch row response_shape; known-answer tests of the measurement
+     - RESULT_D2
+   * - D3
+     - The 15 by 7 trim array had no dummies, so bit 0's C2 units all lay on its edge and its C1 and C3 units none.
+     - medium
+     - The trim array is now 5 by 21 with one family a column, and a ring of 56 MIM strips 3 um wide, tied to VSS, gives every unit a neighbour on every side.
+     - the edge count of the placement measurement
+     - No unit of any group lies on the edge of either array, against 40 of the trim bank's 105 units in the first drawing.
+   * - D4
+     - LVS merges parallel units into one capacitor per pair of nets, so a unit drawn in the wrong place passes DRC and LVS, and nothing measured placement.
+     - medium
+     - layout/rules.py traces the net of each unit's plates, groups the units by their nets and measures each group's centroid against its array's centre. The bench placement of the core's configuration holds the worst offset at 0.5 um (row centroid_offset of the project).
+     - centroid_offset; the layout fault ladder_unit_column_slip, which trades a C3 unit with the C1 unit beside it; known-answer tests on small drawn arrays
+     - RESULT_D4
+   * - D5
+     - Nothing blocked metal fill over the arrays, whose TopMetal2 density (15.5 % in the ladder) lies under the kit's 25 % minimum, so the chip's filler would put floating metal over the plates, outside every extraction.
+     - medium-low
+     - The kit's NoMetFiller layer (160/0) over both arrays with their buses and over the amplifier's input pair, and Activ.nofill and GatPoly.nofill over the arrays. The per-metal no-fill layers were tried first and dropped, because Magic's extraction then lost the coupling around them.
+     - the layout notes and the plot; density stays a chip-level check
+     - Drawn, DRC clean but MIM.gR, and the extracted wiring capacitance is the same with and without the NoMetFiller shapes.
+   * - D6
+     - The loop benches ran with OUT at mid-rail only. At ss_cold with OUT at 2.1 V the filter loop's margin falls from 77.8 and 76.9 to 69.4 and 68.4 degrees, and the buffer's from 84.8 to 74.9 degrees while it sources 20 uA.
+     - low
+     - The loop bench also runs with OUT at VMID - 0.6 V and VMID + 0.6 V through a DC offset at IN, and the buffer_loop bench with the buffer sourcing and sinking the divider's full-scale current. Each prints the worst of its three points as pm_deg.
+     - loop_pm, core_loop_pm and buffer_pm at every corner; the crossings
+     - RESULT_D6
+   * - P2
+     - With the switched C2 plate on top, the bottom plate would sit on N2 at every code and leave 1.5 pF to 3.1 pF there that does not scale with the code.
+     - high
+     - Each C2 trim unit keeps its bottom plate on OUT at every code. Its top plate goes to N2 through the series gate and is shorted to OUT by the shunt gate while the bit is off. The netlist generator and the layout changed together.
+     - N2's wiring capacitance at codes 0, 7 and 15 (`make capacitance`); shape_db at every corner
+     - N2 to VSS 253, 478 and 523 fF at codes 0, 7 and 15, against 4067, 2559 and 1025 fF in the first drawing.
+   * - P3
+     - Re-centred so that code 7 reads within 1 % of 8 kHz at tt, the nearest-code search would take code 15 at the bcs end and leave no code spare.
+     - medium
+     - The ladder's rppd unit is 33.17 um long instead of 33.5 um (8.592 kOhm), with the 24 fixed units kept, which puts code 7 2.0 % below 8 kHz at tt.
+     - the trim search at every corner and crossing; f3db and f3db_temperature
+     - RESULT_P3
 
 The review also checked the design values, the ladder noise, the trim range, the input headroom, the THD settling time, the supply path through the trim bank, overload recovery and the function row at ff_hot with code 7. The simulations agree on the ladder noise (13.6 uVrms from R1 to R3 at tt against 13.7 planned) and on the trim range (codes 1 and 13 at the extreme corners). The settling time did not hold (S2). The function row at ff_hot gave 37.3 dB against 35 dB, a thin margin as the review expected. Overload recovery is given below.
 
