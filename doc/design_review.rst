@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. A third review read the sections Layout and Model of the plan before the core was drawn and added cases L1 to L3, of which L3 belongs to the drawn core and L1 and L2 to the model. A fourth review read the first drawn core, its extraction and the first model once they had landed, and added cases D1 to D8 and M1 to M5. A fifth review read the revised plan and added P1 to P4. Cases D1 to D6, P2 and P3 belong to the second drawing of the core and are in the table below; the others belong to later work. The table keeps each finding with the run or test that covers it and its result. The results of R1 to S2 are from the schematic before the core was drawn, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run. The results of R3 and L3 are from the drawn core, in the clean-clone run of `.ci/run` that the README reports, which also gives every row again on the extracted leaves.
+The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. A third review read the sections Layout and Model of the plan before the core was drawn and added cases L1 to L3, of which L3 belongs to the drawn core and L1 and L2 to the model. A fourth review read the first drawn core, its extraction and the first model once they had landed, and added cases D1 to D8 and M1 to M5. A fifth review read the revised plan and added P1 to P4. Cases D1 to D6, P2 and P3 belong to the second drawing of the core and are in the table below; the others belong to later work. The table keeps each finding with the run or test that covers it and its result. The results of R1 to S2 are from the schematic before the core was drawn, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run. The results of D1 to D6, P2 and P3 are from the redrawn core, from single-bench runs of `signoff sim signoff/aaf.toml BENCH --corner CORNER` at each corner, `make crossings` and `make capacitance`. The results of R3 and L3 are from the drawn core, in the clean-clone run of `.ci/run` that the README reports, which also gives every row again on the extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -90,13 +90,13 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - high
      - Each ladder column holds one node, every stripe runs over its own units only, the C2 trim units are turned round (P2), and the trim is re-centred by the rppd unit's length (P3). The f3db row is also held at -20 C and 85 C (f3db_temperature).
      - f3db, f3db_mismatch and f3db_temperature at every corner; the crossings on the extraction with 16 mismatch samples at ss_hot_low and ff_slow_passives; `make capacitance` before and after
-     - RESULT_D1
+     - Code 7 now reads 7839 Hz at tt (-2.0 %), and the search chooses code 6 at tt, 1 at ss_cold and 13 at ff_hot. The trimmed corner lies between 7985 Hz (ss_cold at 85 C) and 8163 Hz (tt at -20 C) at both ends of the temperature range, and the crossings chose codes 1 and 13, with 7955 Hz to 7990 Hz over the mismatch samples at ss_hot_low and ff_slow_passives. N1 to N3 fell from 532 fF to 65 fF and N2 to VSS at code 0 from 4067 fF to 253 fF (layout notes of the README).
    * - D2
      - Against an ideal third-order Butterworth of its own corner, the first drawing's response departed by 0.46 dB to 0.76 dB between 12 kHz and 40 kHz, against 0.04 dB on the schematic.
      - medium
      - The wiring of D1, which was the cause.
      - shape_db of the trim bench at every corner, sample and temperature, held by a goal of 0.2 dB through the stretch row response_shape; known-answer tests of the measurement
-     - RESULT_D2
+     - shape_db 0.052 dB at tt, 0.111 dB at ss_cold and 0.116 dB at ff_hot, at most 0.166 dB over the mismatch samples and 0.176 dB over the crossings, against 0.625 dB at tt on the first drawing. The tests pass.
    * - D3
      - The 15 by 7 trim array had no dummies, so bit 0's C2 units all lay on its edge and its C1 and C3 units none.
      - medium
@@ -108,7 +108,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - medium
      - layout/rules.py traces the net of each unit's plates, groups the units by their nets and measures each group's centroid against its array's centre. The bench placement of the core's configuration holds the worst offset at 0.5 um (row centroid_offset of the project).
      - centroid_offset; the layout fault ladder_unit_column_slip, which trades a C3 unit with the C1 unit beside it; known-answer tests on small drawn arrays
-     - RESULT_D4
+     - 0.000 um on both arrays. With the fault planted the row reads 1.792 um (C3) and fails, while LVS still matches. The tests pass.
    * - D5
      - Nothing blocked metal fill over the arrays, whose TopMetal2 density (15.5 % in the ladder) lies under the kit's 25 % minimum, so the chip's filler would put floating metal over the plates, outside every extraction.
      - medium-low
@@ -120,7 +120,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - low
      - The loop bench also runs with OUT at VMID - 0.6 V and VMID + 0.6 V through a DC offset at IN, and the buffer_loop bench with the buffer sourcing and sinking the divider's full-scale current. Each prints the worst of its three points as pm_deg.
      - loop_pm, core_loop_pm and buffer_pm at every corner; the crossings
-     - RESULT_D6
+     - At ss_cold the worst points are 69.4 and 68.4 degrees (codes 0 and 15, OUT at 2.1 V) and the buffer's 74.9 degrees while it sources 20.2 uA. Over the crossings the lowest margins are 66.8 degrees (filter loop, ss_fast_passives, code 15) and 75.1 degrees (buffer, ss_cold_high).
    * - P2
      - With the switched C2 plate on top, the bottom plate would sit on N2 at every code and leave 1.5 pF to 3.1 pF there that does not scale with the code.
      - high
@@ -132,7 +132,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - medium
      - The ladder's rppd unit is 33.17 um long instead of 33.5 um (8.592 kOhm), with the 24 fixed units kept, which puts code 7 2.0 % below 8 kHz at tt.
      - the trim search at every corner and crossing; f3db and f3db_temperature
-     - RESULT_P3
+     - The search chose codes 1 to 13 at every corner, crossing and mismatch sample, so codes 0 and 15 stay spare. Code 7 reads 7839 Hz at tt.
 
 The review also checked the design values, the ladder noise, the trim range, the input headroom, the THD settling time, the supply path through the trim bank, overload recovery and the function row at ff_hot with code 7. The simulations agree on the ladder noise (13.6 uVrms from R1 to R3 at tt against 13.7 planned) and on the trim range (codes 1 and 13 at the extreme corners). The settling time did not hold (S2). The function row at ff_hot gave 37.3 dB against 35 dB, a thin margin as the review expected. Overload recovery is given below.
 

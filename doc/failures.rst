@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what was seen, its cause and the fix. All were met in schematic simulation with ngspice on the kit's models.
+Each entry gives what was seen, its cause and the fix. The entries up to the Layout section were met in schematic simulation with ngspice on the kit's models, and those of the Layout section and after on the drawn core and its extraction.
 
 Trim bank
 ---------
@@ -93,6 +93,21 @@ MIM total over the listed cells
 Coupling between the ladder nodes
    The first extraction of the ladder gave 0.71 pF from N2 to N3 and 0.46 pF from N1 to N3, mostly between the neighbouring TopMetal2 stripes that run the whole height of every column. N3 is the amplifier's input and the highest-impedance node. The stripes and buses are now ordered N1, N2, VSS, N3, so the ground stripe stands between N3 and the other nodes, and the coupling into N3 fell from 1.17 pF to 0.73 pF (N2 to N3 0.20 pF, N1 to N3 0.53 pF). The function row at ff_hot read 38.7 dB before and 38.9 dB after, against 35 dB.
 
+Trim headroom spent by the first drawing
+   On the first extracted core code 7 read 7428 Hz at tt, 7.1 % under 8 kHz, the search chose code 0 (the end of the range) at ss_cold, and ss at 85 C with slow passives read 7742 Hz against 7680 Hz. Every column of the ladder held all three nodes, so N3's TopMetal2 stripe ran over N1's and N2's top plates (N1 to N3 0.53 pF, N1 to N2 1.16 pF), and the switched C2 trim plate was the bottom plate, whose Metal4 stripes ran under grounded plates (N2 to VSS 4.1 pF at code 0). Neither coupling scales with the code. The ladder now holds one node a column and every stripe runs over its own units only, the C2 trim units keep their bottom plates on OUT, and the trim was re-centred by shortening the ladder's rppd unit from 33.5 um to 33.17 um. Code 7 reads 7839 Hz at tt, and the search chooses codes 1 to 13 at every corner and crossing.
+
+Response shape of the first drawing
+   The same couplings bent the response away from a Butterworth of its own corner by 0.63 dB at tt (0.46 dB to 0.76 dB over the corners between 12 kHz and 40 kHz), where the schematic departs by 0.04 dB. The trim bench now prints the largest deviation as shape_db. After the redraw it reads 0.05 dB at tt and at most 0.18 dB over the corners, crossings and mismatch samples.
+
+Trim array without dummies
+   The first 15 by 7 trim array had no dummies, so 40 of its 105 units lay on its edge, among them both C2 units of bit 0 and none of its C1 and C3 units. The array is now 5 by 21 inside a ring of 56 MIM strips 3 um wide tied to VSS, and no unit lies on the edge.
+
+Placement that nothing measured
+   LVS merges parallel units into one capacitor per pair of nets, so a unit drawn in the wrong place passed DRC and LVS. The rule script now traces each unit's plates and measures every group's centroid against its array's centre, and the core's configuration holds the worst offset at 0.5 um.
+
+Metal fill over the arrays
+   Nothing blocked metal fill over the capacitor arrays, whose TopMetal2 density lies under the kit's minimum, so the chip's filler would have placed floating metal over the plates, outside every extraction. The arrays and the input pair now carry the kit's NoMetFiller layer, as the next entry describes.
+
 No-fill layers in the extraction
    With the kit's per-metal no-fill layers (8/23 to 134/23) over the arrays and the input pair, the extracted wiring capacitance of the ladder fell from 3.15 pF to 0.98 pF (N1 to N2 from 286 fF to 0.3 fF) and that of the amplifier from 1.58 pF to 1.04 pF. Magic reads these layers as obstructions that fill the space between the wires, and its extraction finds no coupling across them. Activ.nofill over the input pair also cut every gate in LVS, because Magic puts it on the plane that holds the poly. Metal fill is now blocked with the kit's NoMetFiller layer (160/0), which the kit's fillers honour and which leaves the extraction unchanged. Activ.nofill and GatPoly.nofill are drawn over the arrays only, where they change nothing in the extraction, and the pair's n-well keeps Activ and GatPoly fill out already.
 
@@ -110,3 +125,6 @@ Sampled noise without the amplifier's output noise
 
 Negative coupling across a resistor
    The model first refused a negative capacitance between two nodes. The admittance of the extracted R1, a distributed RC line, reads -8.8 fF from IN to N1 (about a sixth of its own capacitance to the substrate, with the opposite sign). Couplings may now take either sign, and each node's total must stay positive.
+
+Operating point of the passives at code 9
+   With the redrawn trim bank, the model bench's admittance runs of the ladder, trim bank and divider failed to find an operating point at code 9 and fell back to a transient one, although every ladder node is held by a source. Newton, gmin stepping and source stepping all failed there and at no other code. The deck now sets nodesets on the four bit inverters' outputs at their code's levels, and the operating point converges at every code.
