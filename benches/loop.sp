@@ -29,9 +29,15 @@ Vprobe DRIVE OUT dc 0 ac {injection}
 Iprobe 0 OUT dc 0 ac {1-injection}
 
 * start Newton near the expected point, away from false solutions held up by junction breakdown
-.nodeset v(OUT)={vdd/2+side*full_scale} v(VMB)={vdd/2} v(VBP)={vdd-1.1}
+.nodeset v(VMID)={vdd/2} v(OUT)={vdd/2+side*full_scale} v(VMB)={vdd/2} v(VBP)={vdd-1.1}
 + v(N1)={vdd/2+side*full_scale/beta} v(N2)={vdd/2+side*full_scale/beta}
 + v(N3)={vdd/2+side*full_scale/beta} v(INN)={vdd/2+side*full_scale/beta}
+
+* Start the trim bank's bit inverters at their code's levels too. Without this and the mid-rail
+* nodeset, Newton and both kinds of stepping failed at code 15 on the extracted trim bank, and the
+* transient fallback left the 100 nF mid-rail feed uncharged, with OUT at 13 mV.
+.nodeset v(Xtrim.trimb0)={vdd*(1-(code-2*floor(code/2)))} v(Xtrim.trimb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
++ v(Xtrim.trimb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))} v(Xtrim.trimb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
 
 * ADC switch held closed
 Vclock CLK 0 {vdd}
@@ -55,6 +61,13 @@ foreach n 1 2 3
   set op_plot = $curplot
   let out_{$point}_v = v(OUT)
   print out_{$point}_v
+
+  * Stop on an operating point more than 50 mV off its place on the 0.6 V swing
+  let swing_error = abs(v(OUT) - v(VDD)/2 - $sides[$n] * 0.6)
+  if swing_error > 0.05
+    echo loop operating point off its swing at $point
+    quit 1
+  end
 
   * voltage injection
   ac dec 40 10 100meg

@@ -296,22 +296,8 @@ def noise_blocks(folder, amplifier):
             "buf_white": buf_white, "buf_flicker": buf_flicker}
 
 
-# The code sweep changes the bits by alter, with no reset, so each operating point starts from the
-# last one. Newton alone, and gmin and source stepping, failed at some codes from a cold start.
-BITS = """
-Vbit0 BIT0 0 dc {code-2*floor(code/2)}
-Vbit1 BIT1 0 dc {floor(code/2)-2*floor(code/4)}
-Vbit2 BIT2 0 dc {floor(code/4)-2*floor(code/8)}
-Vbit3 BIT3 0 dc {floor(code/8)-2*floor(code/16)}
-Btrim0 TRIM0 0 V=v(VDD)*v(BIT0)
-Btrim1 TRIM1 0 V=v(VDD)*v(BIT1)
-Btrim2 TRIM2 0 V=v(VDD)*v(BIT2)
-Btrim3 TRIM3 0 V=v(VDD)*v(BIT3)
-"""
-
-
-# Newton and both steppings still fail at a few codes, from a cold start or from the last code's point.
-# ngspice then settles the circuit in a transient, which must run for 20 ms so that the testbench's
+# Each code starts from the trim search's nodesets after a reset. Should Newton and both steppings still
+# fail, ngspice settles the circuit in a transient, which must run for 20 ms so that the testbench's
 # 100 nF mid-rail feed charges. Every code's point is checked against mid-rail before its AC run.
 FALLBACK = "optran 0 0 0 10u 20m 0"
 OPERATING_POINT = """
@@ -346,24 +332,11 @@ def check_points(log):
                            "off mid-rail, so it is no DC solution of the filter")
 
 
-def circuit():
-    """The trim search's filter with its pins driven from bit sources."""
-    text = trimmed.CIRCUIT.format(nominal=trimmed.NOMINAL_CODE, supply=trimmed.SEARCH_SUPPLY, temp=trimmed.SEARCH_TEMP)
-    driver = re.compile(r"(?m)^Xcode .* trim_drive code=\{code\}\n")
-    if len(driver.findall(text)) != 1:
-        raise RunError("the trim search's circuit has no single trim driver to replace")
-    return driver.sub(lambda match: BITS.strip() + "\n", text)
-
-
-def code_bits(code):
-    return "\n".join(f"alter Vbit{bit} dc = {(code >> bit) & 1}" for bit in range(4))
-
-
 def filter_deck(supply, temp):
     """Trim search, AC at every code, .noise and supply AC at the searched code, all at the corner."""
     lines = [f"* filter at every code", f".include {environment_of('SIGNOFF_HEADER')}",
              f".include {environment_of('SIGNOFF_NETLIST')}", f".include {ROOT / 'circuits' / 'aaf.sp'}",
-             circuit(),
+             trimmed.CIRCUIT.format(nominal=trimmed.NOMINAL_CODE, supply=trimmed.SEARCH_SUPPLY, temp=trimmed.SEARCH_TEMP),
              ".control", FALLBACK, trimmed.SEARCH.format(target=trimmed.TARGET_HZ),
              # keep the code in a variable, because the vector goes with its plot
              'set searched = "$&chosen"']
@@ -371,9 +344,8 @@ def filter_deck(supply, temp):
     lines.append(trimmed.NOISE)
     lines.append(trimmed.CORNER.format(code="$searched", supply=supply, ripple=1, temp=temp))
     lines += [SUPPLY_POINTS % {"hz": hz} for hz in SUPPLY_HZ]
-    lines.append(trimmed.CORNER.format(code=CODES[0], supply=supply, ripple=0, temp=temp))
     for code in CODES:
-        lines.append(code_bits(code))
+        lines.append(trimmed.CORNER.format(code=code, supply=supply, ripple=0, temp=temp))
         lines.append(OPERATING_POINT % {"code": code, "middle": supply / 2})
         lines.append(CODE_CUTOFF % {"code": code})
     lines += [".endc", ".end", ""]

@@ -27,7 +27,9 @@ Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
 
 .ic v(VMID)={vdd/2}
 .save v(OUT) v(HOLD)
-.tran 0.1u 2.01m 0 0.5u uic
+* Keep the largest step at 0.4 us. At 0.5 us the run at ss_cold and code 14 stopped on a timestep too
+* small during power-up, where the clock no longer forces short steps.
+.tran 0.1u 2.01m 0 0.4u uic
 .control
 run
 wrdata thd.dat v(OUT) v(HOLD)

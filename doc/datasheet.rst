@@ -227,7 +227,9 @@ Choose the code once for each die, at 27 C and 3.3 V:
 #. Bisect over the codes for the last code whose 8 kHz gain lies at or above -3 dB against 100 Hz, measure its neighbour, and keep the one nearer -3 dB. This takes four or five measurements, as in the trim bench.
 #. Write the code into the chip's static trim register. The filter settles from a code change within about 0.4 ms (below).
 
-The corner then moves with temperature and supply as the table in the Performance section shows. rppd's +170 ppm/K moves it by about -1 % at 85 C and +0.8 % at -20 C.
+The corner then moves with temperature and supply as the table in the Performance section shows. rppd's +170 ppm/K moves it by about -1.0 % at 85 C and +0.8 % at -20 C.
+
+The worst trimmed error follows from the code table below and that drift. At 27 C and 3.3 V the search leaves the corner within half a step of 8 kHz, which is at most 2.1 % (between codes 0 and 1) and 1.3 % at the high codes. The resistors' drift then adds -1.0 % at 85 C and +0.8 % at -20 C, so the worst trimmed error is about -3.1 % at 85 C and +2.9 % at -20 C, inside the 4 % of the specification. The ladder's rppd unit is cut so that code 7 lies 2 % under 8 kHz at tt, which makes the search choose between codes 1 and 14 over the kit's whole RC spread and keeps a code spare at each end. The f3db_temperature row measures the trimmed corner at both ends of the temperature range at every corner (Performance section).
 
 The table gives the -3 dB frequency at each code, from the model bench's AC run of the extracted leaves at each corner's own supply and temperature.
 
@@ -306,7 +308,7 @@ The table gives the -3 dB frequency at each code, from the model bench's AC run 
 Power-up, code change and overload
 ----------------------------------
 
-These transients were run once on the schematic at tt, with the ADC switch held closed and the input at mid-rail from 1 kOhm, by ``make transients`` (benches power_up, code_step and overload of ``characterisation/characterisation.toml``). They are not part of CI.
+These transients were run once on the schematic at tt, with the ADC switch held closed and the input at mid-rail from 1 kOhm, by ``make transients`` (benches power_up, code_step and overload of ``characterisation/characterisation.toml``). They are not part of CI. They were run on the first trim bank, whose off C2 units rested on N2, and were not rerun after the C2 units were turned round so that their off plates rest on OUT.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +326,7 @@ These transients were run once on the schematic at tt, with the ADC switch held 
    * - The same burst at 0.3 V peak
      - recovery to 10 mV in 45 us and to 1 mV in 169 us
 
-On a code step the off units' plates, which rest near VSS, share their charge with N1, N2 and N3 when their switches close, so change the code only while the ADC's samples are discarded. During an overload VMB sags because the buffer's 40 uA class-A source is outrun by the divider's current, which adds about 80 us to the recovery.
+On a code step the off units' plates, which rest near VSS (C1 and C3) or OUT (C2), share their charge with N1, N2 and N3 when their switches close, so change the code only while the ADC's samples are discarded. During an overload VMB sags because the buffer's 40 uA class-A source is outrun by the divider's current, which adds about 80 us to the recovery.
 
 Noise in the samples
 --------------------
@@ -371,7 +373,7 @@ The real-number model
 
 ``model/aaf_model.sv`` is a SystemVerilog model with real numbers, run in Verilator. It steps the node equations of the section (R1 to R3 with the source, the capacitance of N1, N2 and N3 to VSS, to OUT and between each other at the code, RF and RG, and a one-pole amplifier of DC gain A0 and gain-bandwidth GBW) by the trapezoidal rule at 0.244 us (0.061 us for records with noise, so that the amplifier's output noise up to 8 MHz can fold), and samples OUT at 64 kS/s. Noise is injected where it arises: 4kT/R across each resistor, the amplifier's and the buffer's input-referred densities (white and 1/f) at their inputs, and the amplifier's output noise between its pole and OUT. A supply term with one zero and one pole is fitted to the transistors' rejection at 1 kHz and 100 kHz. The model bench (bench model of ``signoff/aaf.toml``) takes every parameter from block simulations of the extracted leaves at the corner, then compares the model with the transistors at every code. It also reruns the model at half the step, which moved the corner by at most 0.002 %.
 
-Long records on the model are make targets outside CI (``make records``, which writes ``build/records``). Their figures are model figures, with parameters from the same corners:
+Long records on the model are make targets outside CI (``make records``, which writes ``build/records``). Their figures are model figures, with parameters from the same corners. The figures below were made on the first drawing of the core and were not rerun on the present one:
 
 .. list-table::
    :header-rows: 1
@@ -408,8 +410,8 @@ What was not run or not met
 
 - The noise stretch bound (14 uVrms) is missed: 16.7 uVrms at ss_cold and 85 C, 16.0 at tt and 85 C. It would need about 1.5 times the ladder capacitance, which is not planned.
 - MIM.gR stands open, as given above.
-- At ss_cold the trim search chooses code 0, the end of the range, and lands at 7880 Hz. Every row is met, but the trim has no margin left at the slow end of the passives.
 - The bias and the buffer are not drawn, so their rows and their share of every filter row come from their schematics.
-- The transients of the power-up, code change and overload were run on the schematic at tt only.
+- The transients of the power-up, code change and overload were run on the schematic at tt only, with the first trim bank.
+- The model's long records (``make records``) were made on the first drawing and not rerun.
 - The folded noise is an estimate from .noise, and the ADC's own kT/C noise is not included in any figure.
 - No mismatch run was made on the model, on the transients or on the supply current.
