@@ -296,10 +296,19 @@ def noise_blocks(folder, amplifier):
             "buf_white": buf_white, "buf_flicker": buf_flicker}
 
 
-# Each code starts from the trim search's nodesets after a reset. Should Newton and both steppings still
-# fail, ngspice settles the circuit in a transient, which must run for 20 ms so that the testbench's
-# 100 nF mid-rail feed charges. Every code's point is checked against mid-rail before its AC run.
+# Each code is reset and starts from nodesets, with the bit inverters at the code's levels. Without
+# these, Newton and both kinds of stepping failed at code 13 at ss_cold under the planted C2 fault.
+# The trim search's own benches go without them, because there they made Newton fail at code 11 at
+# ff_hot. Should Newton and both steppings still fail, ngspice settles the circuit in a transient,
+# which must run for 20 ms so that the testbench's 100 nF mid-rail feed charges. Every code's point
+# is checked against mid-rail before its AC run.
 FALLBACK = "optran 0 0 0 10u 20m 0"
+INVERTERS = """
+.nodeset v(Xfilter.Xcore.Xtrim.trimb0)={supply*(1-(code-2*floor(code/2)))}
++ v(Xfilter.Xcore.Xtrim.trimb1)={supply*(1-(floor(code/2)-2*floor(code/4)))}
++ v(Xfilter.Xcore.Xtrim.trimb2)={supply*(1-(floor(code/4)-2*floor(code/8)))}
++ v(Xfilter.Xcore.Xtrim.trimb3)={supply*(1-(floor(code/8)-2*floor(code/16)))}
+"""
 OPERATING_POINT = """
 op
 let vmid_offset = v(VMID) - %(middle)g
@@ -337,6 +346,7 @@ def filter_deck(supply, temp):
     lines = [f"* filter at every code", f".include {environment_of('SIGNOFF_HEADER')}",
              f".include {environment_of('SIGNOFF_NETLIST')}", f".include {ROOT / 'circuits' / 'aaf.sp'}",
              trimmed.CIRCUIT.format(nominal=trimmed.NOMINAL_CODE, supply=trimmed.SEARCH_SUPPLY, temp=trimmed.SEARCH_TEMP),
+             INVERTERS,
              ".control", FALLBACK, trimmed.SEARCH.format(target=trimmed.TARGET_HZ),
              # keep the code in a variable, because the vector goes with its plot
              'set searched = "$&chosen"']

@@ -40,13 +40,6 @@ Xfilter IN OUT VMID TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf
 .nodeset v(VMID)={{supply/2}} v(OUT)={{supply/2}} v(Xfilter.VMB)={{supply/2}} v(Xfilter.VBP)={{supply-1.1}}
 .nodeset v(Xfilter.Xcore.N1)={{supply/2}} v(Xfilter.Xcore.N2)={{supply/2}} v(Xfilter.Xcore.N3)={{supply/2}} v(Xfilter.Xcore.INN)={{supply/2}}
 
-* Start the trim bank's bit inverters at the code's levels as well, because from a cold start Newton
-* and both kinds of stepping failed at some codes on the extracted trim bank
-.nodeset v(Xfilter.Xcore.Xtrim.trimb0)={{supply*(1-(code-2*floor(code/2)))}}
-+ v(Xfilter.Xcore.Xtrim.trimb1)={{supply*(1-(floor(code/2)-2*floor(code/4)))}}
-+ v(Xfilter.Xcore.Xtrim.trimb2)={{supply*(1-(floor(code/4)-2*floor(code/8)))}}
-+ v(Xfilter.Xcore.Xtrim.trimb3)={{supply*(1-(floor(code/8)-2*floor(code/16)))}}
-
 * ADC switch held closed, as while it tracks
 Vclock CLK 0 {{supply}}
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
