@@ -44,6 +44,10 @@ Vclock CLK 0 {vdd}
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
 
 .control
+* Should Newton and both kinds of stepping fail, settle the circuit in a transient of 20 ms, which
+* charges the 100 nF mid-rail feed. ngspice's default transient start leaves it at zero.
+optran 0 0 0 10u 20m 0
+
 * gather every point's figures in a plot of their own
 setplot new
 set results = $curplot

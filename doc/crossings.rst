@@ -3,7 +3,7 @@ Crossings
 
 The three corners of the specification pair slow transistors with slow passives, low supply and cold, and fast transistors with fast passives, high supply and hot. The crossings below mix those ends, as the supply and temperature ranges and the kit's independent MOS, resistor and capacitor corners allow. Each block's shortest bench runs once at each crossing: `make crossings`, which draws the core and then runs `signoff run crossings/crossings.toml` (signoff 1.6c, ngspice 45). Its rows repeat the specification's limits. The trim bench chooses its code at 27 C and 3.3 V with the crossing's process and passives, then measures at the crossing's supply and temperature. It also takes 16 fixed-seed mismatch samples at ss_hot_low and ff_slow_passives, where the slowest passives meet 85 C, each sample trimmed on its own. The loop bench reports the worst phase margin of three operating points, with OUT at VMID and at VMID plus and minus 0.6 V, and the buffer_loop bench the worst of its load sinking nothing, the buffer sourcing and it sinking the divider's full-scale current (20 uA).
 
-The crossings were run twice. The first run was made on the schematic before the core was drawn, with its estimated wire loads, and with the loop benches at mid-rail only. The second run was made on the redrawn core, with the amplifier, divider, ladder and trim bank extracted from their layouts and the bias and buffer from their schematics, after the trim was re-centred.
+The crossings were first run on the schematic before the core was drawn, with its estimated wire loads and with the loop benches at mid-rail only. They were then run on the redrawn core, with the amplifier, divider, ladder and trim bank extracted from their layouts and the bias and buffer from their schematics, after the trim was re-centred. The figures on the extracted core come from the last of those runs.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ Every row was met and the run ended SIGNOFF PASS, so no crossing was added to th
 
 The worst margin of the filter loop is at the high end of the swing at every crossing, and the lowest, 66.8 degrees, lies at ss_fast_passives and code 15. The buffer's worst margin is where it sources the divider's current. The amplifier's gain-bandwidth falls by about 6 % with OUT at 2.1 V to 2.4 V, and with the slow passives at 85 C it lies under the plan's 1 MHz (0.93 MHz at ss_hot_low with OUT high, 0.99 MHz at mid-rail). The plan's figure is no row of the specification, and at 0.93 MHz the amplifier's finite gain-bandwidth moves the corner by about 0.2 %, which the f3db column above already contains. The trimmed response stayed within 0.18 dB of an ideal Butterworth of its own corner up to 40 kHz at every crossing and mismatch sample (shape_db of the trim bench, worst 0.176 dB in sample 14 at ss_hot_low).
 
-At ss_fast_passives and ff_slow_passives, code 15, the loop bench's first operating point converged only through ngspice's transient fallback, which signoff notes. The OUT levels that the bench then read (1.800, 1.200 and 2.400 V at ff_slow_passives) are the intended ones, so the margins there stand.
+At ss_fast_passives and ff_slow_passives, code 15, the loop bench's first operating point converges only through ngspice's transient fallback, which signoff notes. The bench runs that fallback for 20 ms, so that the 100 nF mid-rail feed charges, and stops unless OUT lies within 50 mV of its point of the swing. OUT read 1.500 V and 1.800 V at mid-rail there. The table above comes from the second run on the extracted core. In the first one the fallback was ngspice's default, and at ss_fast_passives it left OUT at 14 mV at mid-rail. That point's margin was not the worst of the three, so every figure of the table came out the same.
 
 Before the core was drawn
 -------------------------

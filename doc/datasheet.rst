@@ -56,7 +56,7 @@ Every figure below was simulated at three corners: tt (typical devices, 3.3 V, 2
 Performance
 -----------
 
-The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff/aaf_core.toml`` run by CI on a clean clone (signoff 1.6c, ngspice 45). The source column says which view made each figure. "Extracted" means the amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), with the bias and the buffer from their schematics. "Model" means the real-number model, with its parameters from block simulations of the extracted leaves at the same corner. Mismatch figures are 16 fixed-seed samples at tt.
+The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff/aaf_core.toml`` run by CI on a clean clone (signoff 1.6c, ngspice 45). The source column says which view made each figure. "Extracted" means the amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), with the bias and the buffer from their schematics. "Model" means the real-number model, with its parameters from block simulations of the extracted leaves at the same corner. Mismatch figures are 16 fixed-seed samples at tt. The run is the clean-clone run that the README reports, on the redrawn core.
 
 .. list-table::
    :header-rows: 1
@@ -69,81 +69,93 @@ The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff
      - Source
    * - -3 dB frequency after trim (Hz)
      - 7680 to 8320
-     - 7880 (code 5)
-     - 7880 (code 0)
-     - 7831 (code 12)
+     - 8106 (code 6)
+     - 8127 (code 1)
+     - 8002 (code 13)
+     - extracted, trim bench
+   * - -3 dB frequency after trim at -20 C and 85 C (Hz)
+     - 7680 to 8320
+     - 8163, 8019
+     - 8127, 7985
+     - 8144, 8002
      - extracted, trim bench
    * - -3 dB frequency after trim, mismatch (Hz)
      - 7680 to 8320
-     - 7869 to 8128
+     - 8076 to 8112
      -
      -
      - extracted, trim bench
    * - -3 dB frequency at code 7, untrimmed (Hz)
      - reported
-     - 7428
-     - 6226
-     - 8991
+     - 7839
+     - 6546
+     - 9535
+     - extracted, trim bench
+   * - Largest deviation from a Butterworth of its own corner, 10 Hz to 40 kHz (dB)
+     - goal 0.2
+     - 0.052
+     - 0.111
+     - 0.116
      - extracted, trim bench
    * - Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms)
      - 20 (stretch 14)
-     - 13.4 / 14.6 / 16.0
-     - 14.0 / 15.3 / 16.7
-     - 12.7 / 13.9 / 15.3
+     - 13.7 / 15.0 / 16.4
+     - 14.4 / 15.7 / 17.2
+     - 13.0 / 14.2 / 15.6
      - extracted, noise bench (.noise)
    * - Folded noise estimate in the 64 kS/s samples, 27 C (uVrms)
      - none
-     - 26.5
-     - 26.3
-     - 26.8
+     - 26.9
+     - 26.9
+     - 27.1
      - extracted, noise bench (estimate from .noise)
    * - THD at 1 kHz, 1.2 Vpp out, worst of 16 codes (dBc)
      - -70
-     - -87.6
-     - -79.8
-     - -92.0
+     - -84.4
+     - -76.0
+     - -90.6
      - extracted, thd bench
    * - THD of the held samples, worst code (dBc)
      - reported
-     - -79.4
-     - -76.8
-     - -87.4
+     - -79.2
+     - -74.9
+     - -87.0
      - extracted, thd bench
    * - Rejection from VDD at 1 kHz (dB)
      - 55
-     - 69.2
-     - 70.1
-     - 67.9
+     - 69.0
+     - 75.4
+     - 64.9
      - extracted, psrr bench
    * - Rejection from VDD at 1 kHz, mismatch (dB)
      - 55
-     - 69.22 to 69.48
+     - 69.00 to 69.05
      -
      -
      - extracted, psrr bench
    * - Rejection from VDD at 100 kHz (dB)
      - stretch 30
-     - 64.8
-     - 72.2
-     - 60.4
+     - 64.1
+     - 70.3
+     - 59.9
      - extracted, psrr bench
-   * - Amplifier loop phase margin at codes 0 and 15 (deg)
+   * - Amplifier loop phase margin at codes 0 and 15, worst of OUT at VMID and VMID plus and minus 0.6 V (deg)
      - 50
-     - 75.9, 75.0
-     - 77.8, 76.9
-     - 73.1, 72.0
+     - 72.9, 71.8
+     - 72.7, 71.6
+     - 71.7, 70.5
      - extracted, loop bench
-   * - Amplifier unity-gain frequency in the filter (MHz)
+   * - Amplifier unity-gain frequency in the filter, OUT at VMID and at VMID + 0.6 V (MHz)
      - none
-     - 1.16
-     - 0.99
-     - 1.35
+     - 1.24, 1.15
+     - 1.06, 0.96
+     - 1.45, 1.37
      - extracted, loop bench
-   * - Buffer loop phase margin (deg)
+   * - Buffer loop phase margin, worst of its load idle, sourcing and sinking 20 uA (deg)
      - 50
-     - 83.5
-     - 84.8
-     - 81.6
+     - 77.8
+     - 74.9
+     - 78.1
      - schematic, buffer_loop bench
    * - Bias current 50 us after a 2 us or 1000 us supply ramp (uA)
      - 1
@@ -159,33 +171,33 @@ The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff
      - extracted, supply bench
    * - Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB)
      - 35
-     - 44.3
-     - 49.5
-     - 38.9
+     - 42.5
+     - 47.3
+     - 37.3
      - extracted, function bench
    * - Model against transistors, worst -3 dB error over 16 codes (%)
      - 3
-     - 0.049
-     - 0.035
-     - 0.056
+     - 0.039
+     - 0.033
+     - 0.062
      - model and extracted, model bench
    * - Model and transistors at the searched code (Hz)
      - none
-     - 7878 and 7880
-     - 7877 and 7880
-     - 7830 and 7831
+     - 8105 and 8106
+     - 8125 and 8127
+     - 8002 and 8002
      - model and extracted, model bench
    * - Model's sampled noise against the folded estimate, at the corner's temperature (uVrms)
      - goal 10 %
-     - 26.8 and 26.5
-     - 24.6 and 24.2
-     - 29.6 and 29.4
+     - 26.97 and 26.90
+     - 24.82 and 24.71
+     - 29.69 and 29.66
      - model and extracted, model bench
    * - Model's supply rejection error at 1 kHz and 100 kHz, larger of the two (dB)
      - goal 1 dB
-     - 0.011
-     - 0.007
-     - 0.014
+     - 0.012
+     - 0.012
+     - 0.012
      - model and extracted, model bench
 
 The unity-gain frequency is read from the amplifier's own gain inside the filter loop. The model's one-pole amplifier is fitted at 0.1 Hz and 10 kHz instead (A0 89.6 dB and 1.47 MHz at tt), which sets the corner where it matters. The buffer and the bias have no layout, so their rows come from their schematics.
@@ -211,14 +223,14 @@ Curves
 
 .. figure:: rejection.png
 
-   Rejection from VDD to OUT with the mid-rail reference held quiet, extracted, psrr bench. The rejection dips to about 51 dB to 53 dB near 8 kHz, where the section's noise gain peaks. The specification sets its limit at 1 kHz only.
+   Rejection from VDD to OUT with the mid-rail reference held quiet, extracted, psrr bench. Near 8 kHz the rejection dips to 52.0 dB at tt, 58.2 dB at ss_cold and 48.0 dB at ff_hot. A split by source on the first drawing of the core, at tt, put most of it on the trim bank's own supply (its inverters, the PMOS switch gates and their n-wells) and on the TRIM pins, which couple into N1 to N3. It has not been split again on this drawing. The specification sets its limit at 1 kHz only, and the in-band dip stays open.
 
 The plots are drawn by ``doc/plots.py`` (``make figures``) from the run folders that ``signoff run signoff/aaf.toml`` leaves in ``build/signoff/aaf/spec``.
 
 Trim procedure
 --------------
 
-C3 holds (24 + code) MIM units of 2.507 pF, C2 twice and C1 four times as many, so every code scales the three capacitors by the same fraction. The corner falls as the code rises. A code step moves the corner by 4.2 % at code 0 and 2.6 % at code 15, so the trimmed corner lies within about 2 % of 8 kHz at the temperature and supply of the trim.
+C3 holds (24 + code) MIM units of 2.507 pF, C2 twice and C1 four times as many, so every code scales the three capacitors by the same fraction. The corner falls as the code rises. A code step moves the corner by 4.3 % at code 0 and 2.6 % at code 15, so the trimmed corner lies within about 2 % of 8 kHz at the temperature and supply of the trim.
 
 Choose the code once for each die, at 27 C and 3.3 V:
 
@@ -229,7 +241,7 @@ Choose the code once for each die, at 27 C and 3.3 V:
 
 The corner then moves with temperature and supply as the table in the Performance section shows. rppd's +170 ppm/K moves it by about -1.0 % at 85 C and +0.8 % at -20 C.
 
-The worst trimmed error follows from the code table below and that drift. At 27 C and 3.3 V the search leaves the corner within half a step of 8 kHz, which is at most 2.1 % (between codes 0 and 1) and 1.3 % at the high codes. The resistors' drift then adds -1.0 % at 85 C and +0.8 % at -20 C, so the worst trimmed error is about -3.1 % at 85 C and +2.9 % at -20 C, inside the 4 % of the specification. The ladder's rppd unit is cut so that code 7 lies 2 % under 8 kHz at tt, which makes the search choose between codes 1 and 14 over the kit's whole RC spread and keeps a code spare at each end. The f3db_temperature row measures the trimmed corner at both ends of the temperature range at every corner (Performance section).
+The worst trimmed error follows from the code table below and that drift. At 27 C and 3.3 V the search leaves the corner within half a step of 8 kHz, which is at most 2.1 % (between codes 0 and 1, a step of 4.3 %) and 1.3 % at the high codes. The resistors' drift then adds -1.0 % at 85 C and +0.8 % at -20 C, so the worst trimmed error is about -3.1 % at 85 C and +2.9 % at -20 C, inside the 4 % of the specification. The ladder's rppd unit is cut so that code 7 lies 2 % under 8 kHz at tt, which makes the search choose between codes 1 and 14 over the kit's whole RC spread and keeps a code spare at each end. The f3db_temperature row measures the trimmed corner at both ends of the temperature range at every corner (Performance section).
 
 The table gives the -3 dB frequency at each code, from the model bench's AC run of the extracted leaves at each corner's own supply and temperature.
 
@@ -241,69 +253,69 @@ The table gives the -3 dB frequency at each code, from the model bench's AC run 
      - ss_cold (Hz)
      - ff_hot (Hz)
    * - 0
-     - 9382
-     - 7880
-     - 11330
+     - 10150
+     - 8473
+     - 12351
    * - 1
-     - 9033
-     - 7586
-     - 10912
+     - 9734
+     - 8127
+     - 11843
    * - 2
-     - 8704
-     - 7308
-     - 10518
+     - 9358
+     - 7812
+     - 11382
    * - 3
-     - 8416
-     - 7064
-     - 10174
+     - 9001
+     - 7516
+     - 10949
    * - 4
-     - 8143
-     - 6832
-     - 9846
+     - 8689
+     - 7255
+     - 10570
    * - 5
-     - 7880
-     - 6610
-     - 9531
+     - 8384
+     - 7000
+     - 10197
    * - 6
-     - 7650
-     - 6415
-     - 9257
+     - 8106
+     - 6769
+     - 9860
    * - 7
-     - 7428
-     - 6226
-     - 8991
+     - 7839
+     - 6546
+     - 9535
    * - 8
-     - 7214
-     - 6047
-     - 8736
+     - 7604
+     - 6348
+     - 9248
    * - 9
-     - 7006
-     - 5871
-     - 8485
+     - 7372
+     - 6155
+     - 8968
    * - 10
-     - 6806
-     - 5702
-     - 8242
+     - 7153
+     - 5972
+     - 8700
    * - 11
-     - 6629
-     - 5553
-     - 8030
+     - 6948
+     - 5801
+     - 8450
    * - 12
-     - 6462
-     - 5412
-     - 7831
+     - 6761
+     - 5645
+     - 8224
    * - 13
-     - 6296
-     - 5273
-     - 7631
+     - 6578
+     - 5493
+     - 8002
    * - 14
-     - 6147
-     - 5147
-     - 7453
+     - 6406
+     - 5348
+     - 7793
    * - 15
-     - 6003
-     - 5025
-     - 7280
+     - 6241
+     - 5211
+     - 7593
 
 Power-up, code change and overload
 ----------------------------------
@@ -331,7 +343,7 @@ On a code step the off units' plates, which rest near VSS (C1 and C3) or OUT (C2
 Noise in the samples
 --------------------
 
-The noise row of the specification integrates .noise of OUT from 20 Hz to 20 kHz and divides it by the passband gain (14.6 uVrms at tt and 27 C). The ADC samples at 64 kS/s, so OUT's broadband noise above 32 kHz folds into the band. Its level is set by the amplifier's closed-loop bandwidth and by the noise of its second stage, which reaches OUT once the loop runs out of gain. The noise bench therefore also prints a folded estimate, every frequency of .noise of OUT up to 10 MHz moved onto its alias at 64 kS/s: 26.5 uVrms input-referred at tt and 27 C. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate. The real-number model injects every source as it arises and samples OUT at 64 kS/s. Its 0.5 s record gives 26.8 uVrms at tt, within 1.3 % of the estimate.
+The noise row of the specification integrates .noise of OUT from 20 Hz to 20 kHz and divides it by the passband gain (15.0 uVrms at tt and 27 C). The ADC samples at 64 kS/s, so OUT's broadband noise above 32 kHz folds into the band. Its level is set by the amplifier's closed-loop bandwidth and by the noise of its second stage, which reaches OUT once the loop runs out of gain. The noise bench therefore also prints a folded estimate, every frequency of .noise of OUT up to 10 MHz moved onto its alias at 64 kS/s: 26.9 uVrms input-referred at tt and 27 C. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate. The real-number model injects every source as it arises and samples OUT at 64 kS/s. Its 0.5 s record gives 26.97 uVrms at tt, within 0.3 % of the estimate.
 
 The ADC adds its own sampled kT/C noise, which this IP does not include. For 4 pF at 27 C that is 32 uVrms at the ADC's input, white over 0 to 32 kHz, so about 25 uVrms of it falls from 20 Hz to 20 kHz (17 uVrms referred to IN). Budget for it at the chip level beside the folded figure.
 
@@ -408,7 +420,7 @@ The trim table is the model's at every code and corner (``build/records/model_tr
 What was not run or not met
 ---------------------------
 
-- The noise stretch bound (14 uVrms) is missed: 16.7 uVrms at ss_cold and 85 C, 16.0 at tt and 85 C. It would need about 1.5 times the ladder capacitance, which is not planned.
+- The noise stretch bound (14 uVrms) is missed: 17.2 uVrms at ss_cold and 85 C, 16.4 at tt and 85 C. It would need about 1.5 times the ladder capacitance, which is not planned.
 - MIM.gR stands open, as given above.
 - The bias and the buffer are not drawn, so their rows and their share of every filter row come from their schematics.
 - The transients of the power-up, code change and overload were run on the schematic at tt only, with the first trim bank.

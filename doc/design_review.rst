@@ -46,9 +46,9 @@ The plan was reviewed before any circuit was designed by readers who had only th
    * - R6
      - An exhaustive trim search at 28 places makes about 450 AC runs, and 48 THD transients take 16 to 48 CPU minutes.
      - medium
-     - Bisection inside one ngspice session with alterparam. THD step and tolerance set once against an ideal sine, with a floor of -90 dBc or lower.
+     - Bisection inside one ngspice session with alterparam. THD step and tolerance set once against an ideal sine, with a floor of -100 dBc or lower. The THD bench tracks without clock edges while the filter settles and clocks from 0.875 ms, eight periods before its record.
      - ac_runs of the trim, noise and psrr benches; the THD floor test; the CI time
-     - Four AC runs a search at every corner and sample. Step floor -155 dBc. The whole CI run on a clean clone took 27 min 28 s on 8 cores (160 CPU minutes), and 86 min 34 s with .ci/run pinned to 2 cores by taskset, inside the 120 minutes that one CI run may take.
+     - Four AC runs a search at every corner and sample. Step floor -150 dBc at the largest step of 0.4 us. A THD run took 155 s before the clock change (tt, code 15) and at most 86 s in the CI run. The CI run on a clean clone of the redrawn core took 26 min 12 s on 8 cores with 141 CPU minutes of user time. The run before the redraw took 27 min 28 s (160 CPU minutes), and 86 min 34 s with .ci/run pinned to 2 cores by taskset. The present one was not run on 2 cores.
    * - R7
      - Holding beta's error under 0.3 % at 8 kHz needs 3.95 MHz, not the 2 MHz of the plan.
      - low
@@ -120,7 +120,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - low
      - The loop bench also runs with OUT at VMID - 0.6 V and VMID + 0.6 V through a DC offset at IN, and the buffer_loop bench with the buffer sourcing and sinking the divider's full-scale current. Each prints the worst of its three points as pm_deg.
      - loop_pm, core_loop_pm and buffer_pm at every corner; the crossings
-     - At ss_cold the worst points are 69.4 and 68.4 degrees (codes 0 and 15, OUT at 2.1 V) and the buffer's 74.9 degrees while it sources 20.2 uA. Over the crossings the lowest margins are 66.8 degrees (filter loop, ss_fast_passives, code 15) and 75.1 degrees (buffer, ss_cold_high).
+     - On the first drawing at ss_cold, the bench read 69.4 and 68.4 degrees with OUT at 2.1 V (codes 0 and 15) and the buffer 74.9 degrees while it sources 20.2 uA. On the redrawn core the worst point lies with OUT at VMID + 0.6 V at every corner: 72.9 and 71.8 degrees at tt, 72.7 and 71.6 at ss_cold and 71.7 and 70.5 at ff_hot, and the buffer's worst is 74.9 degrees at ss_cold (clean-clone CI run). Over the crossings the lowest margins are 66.8 degrees (filter loop, ss_fast_passives, code 15) and 75.1 degrees (buffer, ss_cold_high). The bench also stops when OUT lies more than 50 mV off its point of the swing.
    * - P2
      - With the switched C2 plate on top, the bottom plate would sit on N2 at every code and leave 1.5 pF to 3.1 pF there that does not scale with the code.
      - high

@@ -28,7 +28,7 @@ Buffer at ss_cold
    At ss_cold with the bias at 3.8 uA, Newton settled on a solution with buffer nodes at 80 V to 114 V and -2 A of supply current, held up by the junction breakdown model. The buffer loop bench skips the direct Newton step (noopiter) and sets a nodeset on VMB, so gmin stepping finds the real point.
 
 Loop operating point at code 15
-   On the redrawn core the loop bench's first operating point at code 15 (tt and ss_cold, and two crossings) failed Newton and both kinds of stepping. ngspice's transient fallback ran too briefly to charge the 100 nF mid-rail feed, so OUT sat at 13 mV and that point's margin (86.5 degrees at ss_cold) belonged to no real circuit. The row was right only because another point of the swing gave the worst margin. Nodesets on VMID and on the trim bank's bit inverters now let Newton converge, and the bench stops when OUT lies more than 50 mV from its place on the swing.
+   On the redrawn core the loop bench's first operating point at code 15 (tt and ss_cold, and two crossings) failed Newton and both kinds of stepping. ngspice's transient fallback ran too briefly to charge the 100 nF mid-rail feed, so OUT sat at 13 mV and that point's margin (86.5 degrees at ss_cold) belonged to no real circuit. The row was right only because another point of the swing gave the worst margin. Nodesets on VMID and on the trim bank's bit inverters now let Newton converge at the three corners. Where it still fails (ss_fast_passives and ff_slow_passives at code 15), the fallback runs for 20 ms so that the feed charges, and the bench stops whenever OUT lies more than 50 mV from its place on the swing.
 
 Operating points of the trim bank's codes
    The same inverters made Newton fail at single codes elsewhere: code 9 in the model bench's admittance runs, and code 13 at ss_cold in its filter runs under the planted C2 fault, where even the transient fallback stopped and the fault went uncaught. The model bench's filter deck now carries nodesets on the bit inverters from the code, and its code sweep resets the circuit at each code, so that the nodesets follow it. The same nodesets in the trim search's own benches made Newton fail at code 11 at ff_hot instead, where the transient fallback then left the mid-rail feed uncharged, so those benches go without them. Which code fails moves with every change to the circuit, so each of these benches either checks its operating point against mid-rail (model bench, loop bench) or fails on a transient operating point (trim, noise and psrr benches).

@@ -24,34 +24,37 @@ C2 returns from OUT to N2, which is the positive feedback of the class-4 section
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml` (signoff 1.6c, ngspice 45, Verilator 5.046), run by `.ci/run` on a clean clone. The source column says which view made each figure. "Extracted" means that the amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), with the bias and buffer from their schematics. signoff labels the rows of the filter's configuration "met on the schematic" because two of its six cells are schematic, and the core's own row "layout". "Model" means the real-number model, with every parameter from block runs of the extracted leaves at the same corner. The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, res and cap wcs) and ff_hot (3.6 V, 85 C, res and cap bcs). Mismatch figures are 16 fixed-seed samples at tt.
+Every figure below comes from `signoff run signoff/aaf.toml` and `signoff run signoff/aaf_core.toml` (signoff 1.6c, ngspice 45, Verilator 5.046), run by `.ci/run` on a clean clone of the redrawn core. The source column says which view made each figure. "Extracted" means that the amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), with the bias and buffer from their schematics. signoff labels the rows of the filter's configuration "met on the schematic" because two of its six cells are schematic, and the core's own rows "layout". "Model" means the real-number model, with every parameter from block runs of the extracted leaves at the same corner. The corners are those of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, res and cap wcs) and ff_hot (3.6 V, 85 C, res and cap bcs). Mismatch figures are 16 fixed-seed samples at tt.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| -3 dB frequency after trim (Hz) | 7680 to 8320 | 7880 (code 5) | 7880 (code 0) | 7831 (code 12) | extracted |
-| -3 dB frequency after trim, 16 mismatch samples (Hz) | 7680 to 8320 | 7869 to 8128 (codes 4 and 5) | | | extracted |
-| -3 dB frequency at code 7 (Hz) | reported | 7428 | 6226 | 8991 | extracted |
-| Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms) | 20 (stretch 14) | 13.4 / 14.6 / 16.0 | 14.0 / 15.3 / 16.7 | 12.7 / 13.9 / 15.3 | extracted, .noise |
-| Folded noise estimate in the 64 kS/s samples, at 27 C (uVrms) | none | 26.5 | 26.3 | 26.8 | extracted, estimate from .noise |
-| THD at 1 kHz and 1.2 Vpp out, worst code (dBc) | -70 | -87.6 | -79.8 | -92.0 | extracted |
-| THD of the held samples, worst code (dBc) | reported | -79.4 | -76.8 | -87.4 | extracted |
-| Rejection from VDD at 1 kHz (dB) | 55 | 69.2 | 70.1 | 67.9 | extracted |
-| Rejection from VDD at 1 kHz, 16 mismatch samples (dB) | 55 | 69.22 to 69.48 | | | extracted |
-| Rejection from VDD at 100 kHz (dB) | stretch 30 | 64.8 | 72.2 | 60.4 | extracted |
-| Amplifier loop phase margin, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 | extracted |
-| Amplifier unity-gain frequency in the filter (MHz) | 1 to 2 (plan) | 1.16 | 0.99 | 1.35 | extracted |
-| Buffer loop phase margin (deg) | 50 | 83.5 | 84.8 | 81.6 | schematic |
+| -3 dB frequency after trim (Hz) | 7680 to 8320 | 8106 (code 6) | 8127 (code 1) | 8002 (code 13) | extracted |
+| -3 dB frequency after trim at -20 C and 85 C (Hz) | 7680 to 8320 | 8163, 8019 | 8127, 7985 | 8144, 8002 | extracted |
+| -3 dB frequency after trim, 16 mismatch samples (Hz) | 7680 to 8320 | 8076 to 8112 (code 6) | | | extracted |
+| -3 dB frequency at code 7 (Hz) | reported | 7839 | 6546 | 9535 | extracted |
+| Largest deviation from a Butterworth of its own corner, 10 Hz to 40 kHz (dB) | goal 0.2 | 0.052 | 0.111 | 0.116 | extracted |
+| Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms) | 20 (stretch 14) | 13.7 / 15.0 / 16.4 | 14.4 / 15.7 / 17.2 | 13.0 / 14.2 / 15.6 | extracted, .noise |
+| Folded noise estimate in the 64 kS/s samples, at 27 C (uVrms) | none | 26.9 | 26.9 | 27.1 | extracted, estimate from .noise |
+| THD at 1 kHz and 1.2 Vpp out, worst code (dBc) | -70 | -84.4 | -76.0 | -90.6 | extracted |
+| THD of the held samples, worst code (dBc) | reported | -79.2 | -74.9 | -87.0 | extracted |
+| Rejection from VDD at 1 kHz (dB) | 55 | 69.0 | 75.4 | 64.9 | extracted |
+| Rejection from VDD at 1 kHz, 16 mismatch samples (dB) | 55 | 69.00 to 69.05 | | | extracted |
+| Rejection from VDD at 100 kHz (dB) | stretch 30 | 64.1 | 70.3 | 59.9 | extracted |
+| Amplifier loop phase margin, worst of OUT at VMID and VMID plus and minus 0.6 V, codes 0 and 15 (deg) | 50 | 72.9, 71.8 | 72.7, 71.6 | 71.7, 70.5 | extracted |
+| Amplifier gain-bandwidth in the filter, OUT at VMID and at VMID + 0.6 V (MHz) | 1 to 2 (plan) | 1.24, 1.15 | 1.06, 0.96 | 1.45, 1.37 | extracted |
+| Buffer loop phase margin, worst of its load idle, sourcing and sinking 20 uA (deg) | 50 | 77.8 | 74.9 | 78.1 | schematic |
 | Bias current 50 us after a 2 us or 1000 us ramp (uA) | 1 | 5.01 | 3.88 | 6.64 | schematic |
 | Supply current (uA) | 200 | 131.6 | | | extracted |
-| Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB) | 35 | 44.3 | 49.5 | 38.9 | extracted |
-| Core loop phase margin on the core's own configuration, codes 0 and 15 (deg) | 50 | 75.9, 75.0 | 77.8, 76.9 | 73.1, 72.0 | extracted (layout) |
-| Model against transistors, worst -3 dB error over the 16 codes (%) | 3 | 0.049 | 0.035 | 0.056 | model and extracted |
-| Model's sampled noise, 0.5 s, against the folded estimate at the corner's temperature (uVrms) | goal 10 % | 26.8, 26.5 | 24.6, 24.2 | 29.6, 29.4 | model and extracted |
-| Model's rejection error at 1 kHz and 100 kHz, larger of the two (dB) | goal 1 dB | 0.011 | 0.007 | 0.014 | model and extracted |
+| Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB) | 35 | 42.5 | 47.3 | 37.3 | extracted |
+| Core loop phase margin on the core's own configuration, codes 0 and 15 (deg) | 50 | 72.9, 71.8 | 72.7, 71.6 | 71.7, 70.5 | extracted (layout) |
+| Largest centroid offset of a capacitor group from its array's centre (um) | 0.5 (project) | 0.000 | | | layout |
+| Model against transistors, worst -3 dB error over the 16 codes (%) | 3 | 0.039 | 0.033 | 0.062 | model and extracted |
+| Model's sampled noise, 0.5 s, against the folded estimate at the corner's temperature (uVrms) | goal 10 % | 26.97, 26.90 | 24.82, 24.71 | 29.69, 29.66 | model and extracted |
+| Model's rejection error at 1 kHz and 100 kHz, larger of the two (dB) | goal 1 dB | 0.012 | 0.012 | 0.012 | model and extracted |
 
-The folded noise is an estimate from .noise of OUT up to 10 MHz, with every frequency folded onto its alias at 64 kS/s. ngspice has no periodic noise analysis and its devices are silent in transient. The figure has no limit in the specification, and you should budget for it at the chip level. The trim search took four AC runs at every corner.
+The folded noise is an estimate from .noise of OUT up to 10 MHz, with every frequency folded onto its alias at 64 kS/s. ngspice has no periodic noise analysis and its devices are silent in transient. The figure has no limit in the specification, and you should budget for it at the chip level. The trim search took four AC runs at every corner. The placement figure is geometry, so its bench reads the same layout at every corner.
 
-The drawn ladder adds about 1 pF from each of N1, N2 and N3 to VSS and 0.2 to 1.2 pF between the nodes, and the trim bank adds its own wiring, so the corner at code 7 fell by 5 % against the schematic (7428 Hz against 7827 Hz at tt) and the chosen codes moved down. At ss_cold the search now chooses code 0, the end of the trim range, and still lands at 7880 Hz. The gain-bandwidth at ss_cold, 0.99 MHz, lies just under the plan's 1 MHz, which moves f3db by about 0.2 %. The crossings of the supply, temperature and process ranges were run on the schematic before the core was drawn (`make crossings`, results in `doc/crossings.rst`), and every block met its rows there.
+The first drawing of the core spent the trim's headroom in its wiring: code 7 read 7428 Hz at tt, the search chose code 0 at ss_cold, and the response left the Butterworth shape by up to 0.76 dB. In the present drawing every stripe runs over its own node's units only, the switched C2 trim plates are the top plates, and the trim array has a ring of dummies (section Layout). The ladder's rppd unit was then shortened from 33.5 um to 33.17 um, which puts code 7 2.0 % under 8 kHz at tt, so the search chooses codes 1 to 13 at every corner and keeps a code spare at each end. At 85 C the trimmed corner falls to 7985 Hz at ss_cold, against 7742 Hz in the first drawing. The noise at ss_cold and 85 C rose from 16.75 uVrms to 17.22 uVrms, and the rejection at ff_hot fell from 67.9 dB to 64.9 dB at 1 kHz, still 9.9 dB inside the limit. Neither change was traced to its cause by a separate run. The first drawing's response fell early between 12 kHz and 20 kHz, which passed less noise. The amplifier's gain-bandwidth lies under the plan's 1 MHz only with OUT at the high end at ss_cold (0.96 MHz), which moves f3db by about 0.2 %. The crossings of the supply, temperature and process ranges were run on the schematic before the core was drawn and again on the redrawn, extracted core, with 16 mismatch samples at ss_hot_low and ff_slow_passives (`make crossings`, results in `doc/crossings.rst`). Every block met its rows there.
 
 ## Blocks
 
@@ -64,7 +67,7 @@ Each block is one file in `circuits/`. The divider, ladder and trim bank are reg
 | aaf_buffer | IN OUT VBP VDD VSS | two-stage unity-gain buffer of VMID |
 | aaf_divider | OUT INN VMB VSS | RF 14 and RG 29 units of 690 Ohm |
 | aaf_ladder | IN N1 N2 N3 OUT VSS | R1 10, R2 and R3 18 units of 8.592 kOhm, fixed 96, 48 and 24 units of C1, C2, C3 |
-| aaf_trim | N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS | binary groups of switched units, transmission gates, one inverter a bit |
+| aaf_trim | N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS | binary groups of switched units (the C2 units switched on their top plates, bottom plates on OUT), transmission gates, one inverter a bit |
 | aaf_core | IN OUT VMB VBP TRIM0..3 VDD VSS | amplifier, divider, ladder and trim, with estimated wires between them |
 | aaf | IN OUT VMID TRIM0..3 VDD VSS | core, bias and buffer |
 
@@ -82,7 +85,7 @@ Every current in the amplifier and the buffer is a copy of the bias unit, which 
 | OUT | output | VMID plus or minus 0.6 V full scale, to the ADC switch |
 | TRIM0..TRIM3 | input | static code at VDD levels, TRIM0 the LSB; code 0 gives the smallest capacitors and the highest corner |
 
-C3 holds (24 + code) units, C2 twice and C1 four times that. Choose the code at 27 C and 3.3 V for the die's process, as the trim bench does by bisection. On the extracted core the nearest code to 8 kHz was 5 at tt, 0 at ss_cold and 12 at ff_hot. A code change is a mode change, and the filter settles from it.
+C3 holds (24 + code) units, C2 twice and C1 four times that. Choose the code at 27 C and 3.3 V for the die's process, as the trim bench does by bisection. On the extracted core the nearest code to 8 kHz was 6 at tt, 1 at ss_cold and 13 at ff_hot. A code change is a mode change, and the filter settles from it.
 
 The core uses 273 MIM units (684 pF), and the dummies around the two arrays bring the drawn MIM to 570,503 um2: 373,428 um2 in the ladder, 181,450 um2 in the trim bank and 15,625 um2 in the amplifier. That is 3.3 times the kit's recommended MIM total per chip (rule MIM.gR, 174,800 um2), because the noise row cannot be met with less capacitance. The integrator of the chip must allow for it.
 
@@ -157,6 +160,6 @@ You need ngspice 45, Verilator 5, KLayout with its Python module (`$PYTHON_EXE` 
 | `make figures` | redraws the datasheet's plots from the last `signoff run signoff/aaf.toml` |
 | `make plot` | redraws `doc/layout.png` |
 
-`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone took 27 min 28 s on 8 cores (160 CPU minutes): the filter's rows took 1260 s, most of it the 48 THD transients on the extracted core and the model bench, and its two planted faults 345 s, with the core's configuration running beside them. The same run with `.ci/run` pinned to cores 0 and 1 by taskset took 86 min 34 s (filter rows 4351 s, faults 790 s). In both runs the filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off. The 8-core clone had no `../shared/lock` beside it, so its lock check was not applicable; the 2-core clone had one, and the lock check passed.
+`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone, with a read-only copy of `../shared` beside it and an empty HOME, took 26 min 12 s on 8 cores, with 141 CPU minutes of user time (GNU time on `.ci/run`). The filter's rows took 1131 s and its two planted faults 389 s, with the core's configuration running beside them (rows 99 s, faults 9 s). Over the filter's rows the 48 THD transients took 63 CPU minutes (86 s the longest), the 25 trim runs 19 minutes, the three model benches 17 minutes (382 s the longest, at ss_cold), the 19 rejection runs 7 minutes and the three function runs 7 minutes. The THD bench holds the ADC switch closed while the filter settles and starts the clock eight periods before its record, which cut a run from 155 s (tt, code 15, single-bench run before the change) to at most 86 s in the CI run. The filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off. The run before the redraw took 27 min 28 s on 8 cores (160 CPU minutes) and 86 min 34 s pinned to two cores; the present one was not run on two cores.
 
 Whatever is not met or not built yet stands in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, and the port report from the discrete design of the reference is `doc/port_report.rst`. The design review's findings and their results are kept in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and the design failures met on the way in `doc/failures.rst`.
