@@ -48,7 +48,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - medium
      - Bisection inside one ngspice session with alterparam. THD step and tolerance set once against an ideal sine, with a floor of -100 dBc or lower. The THD bench tracks without clock edges while the filter settles and clocks from 0.875 ms, eight periods before its record.
      - ac_runs of the trim, noise and psrr benches; the THD floor test; the CI time
-     - Four AC runs a search at every corner and sample. Step floor -150 dBc at the largest step of 0.4 us. A THD run took 155 s before the clock change (tt, code 15) and at most 86 s in the CI run. The CI run on a clean clone of the redrawn core took 26 min 12 s on 8 cores with 141 CPU minutes of user time. The run before the redraw took 27 min 28 s (160 CPU minutes), and 86 min 34 s with .ci/run pinned to 2 cores by taskset. The present one was not run on 2 cores.
+     - Four AC runs a search at every corner and sample. Step floor -150 dBc at the largest step of 0.4 us. A THD run took 155 s before the clock change (tt, code 15) and at most 91 s in the CI run. The CI run on a clean clone of the redrawn core took 26 min 6 s on 8 cores with 140 CPU minutes of user time. The run before the redraw took 27 min 28 s (160 CPU minutes), and 86 min 34 s with .ci/run pinned to 2 cores by taskset. The present one was not run on 2 cores.
    * - R7
      - Holding beta's error under 0.3 % at 8 kHz needs 3.95 MHz, not the 2 MHz of the plan.
      - low

@@ -160,6 +160,6 @@ You need ngspice 45, Verilator 5, KLayout with its Python module (`$PYTHON_EXE` 
 | `make figures` | redraws the datasheet's plots from the last `signoff run signoff/aaf.toml` |
 | `make plot` | redraws `doc/layout.png` |
 
-`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone, with a read-only copy of `../shared` beside it and an empty HOME, took 26 min 12 s on 8 cores, with 141 CPU minutes of user time (GNU time on `.ci/run`). The filter's rows took 1131 s and its two planted faults 389 s, with the core's configuration running beside them (rows 99 s, faults 9 s). Over the filter's rows the 48 THD transients took 63 CPU minutes (86 s the longest), the 25 trim runs 19 minutes, the three model benches 17 minutes (382 s the longest, at ss_cold), the 19 rejection runs 7 minutes and the three function runs 7 minutes. The THD bench holds the ADC switch closed while the filter settles and starts the clock eight periods before its record, which cut a run from 155 s (tt, code 15, single-bench run before the change) to at most 86 s in the CI run. The filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off. The run before the redraw took 27 min 28 s on 8 cores (160 CPU minutes) and 86 min 34 s pinned to two cores; the present one was not run on two cores.
+`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone, with a read-only copy of `../shared` beside it and an empty HOME, took 26 min 6 s on 8 cores, with 140 CPU minutes of user time (GNU time on `.ci/run`). The filter's rows took 1126 s and its two planted faults 392 s, with the core's configuration running beside them (rows 101 s, faults 8 s). Over the filter's rows the 48 THD transients took 63 CPU minutes (91 s the longest), the 25 trim runs 19 minutes, the three model benches 17 minutes (372 s the longest), the 19 rejection runs 8 minutes and the three function runs 7 minutes. The THD bench holds the ADC switch closed while the filter settles and starts the clock eight periods before its record, which cut a run from 155 s (tt, code 15, single-bench run before the change) to at most 91 s in the CI run. The filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off. The run before the redraw took 27 min 28 s on 8 cores (160 CPU minutes) and 86 min 34 s pinned to two cores. The present one was not run on two cores.
 
 Whatever is not met or not built yet stands in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, and the port report from the discrete design of the reference is `doc/port_report.rst`. The design review's findings and their results are kept in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and the design failures met on the way in `doc/failures.rst`.
