@@ -16,8 +16,21 @@ FIXED_CAPS = (("C1", "N1", "VSS", 96), ("C2", "N2", "OUT", 48), ("C3", "N3", "VS
 # Trim: per bit, C3 gets 2^bit units, C2 twice and C1 four times that
 BITS = 4
 
-# Switch per C3 unit; every group scales it with its unit count so Ron C stays equal
-NMOS_W, PMOS_W, SWITCH_L = 1.0, 2.0, 0.45
+# The bank runs from VDDQ, VDD through RQ with CQ to VSS, pole near 1 kHz. It draws only leakage,
+# so RQ can be large, and CQ is gate oxide (4.4 fF/um2 in inversion) because MIM area is short.
+QUIET_UNIT = "w=0.5u l=48u"   # rppd, about 25 kOhm at tt
+QUIET_UNITS = 80              # RQ about 2.0 MOhm
+QUIET_CAP = 20.0              # sg13_hv_nmos 20/20, 1.76 pF at 3.3 V
+QUIET_CAPS = 46               # CQ about 81 pF
+
+# Switch per C3 unit; every group scales it with its unit count so Ron C stays equal, and the
+# smallest groups keep SWITCH_MIN_W.
+# A switch's gate-to-channel charge follows the ladder node's voltage, so the series gates are a
+# nonlinear capacitance on N1 to N3. At 1 um NMOS and 2 um PMOS they set THD at ss_cold and code 15
+# (-73.6 dBc on the schematic). At 0.25 um each it reads -85.6 dBc, with Ron C near 0.1 us against the
+# ladder's 20 us. At 0.125 um it reads worse again, as the channel resistance starts to bend.
+NMOS_W, PMOS_W, SWITCH_L = 0.25, 0.25, 0.45
+SWITCH_MIN_W = 0.5
 
 # An off C1 or C3 plate would float on leakage alone, so a small NMOS ties it to VSS
 TIE_W = 1.0
@@ -38,9 +51,15 @@ def mos(name, drain, gate, source, bulk, model, width, length=SWITCH_L):
 
 
 def gate(name, a, b, on, off, units, scale):
-    """Transmission gate between a and b, on while net `on` is high."""
-    return [mos(f"{name}n", a, on, b, "VSS", "sg13_hv_nmos", NMOS_W * units * scale),
-            mos(f"{name}p", a, off, b, "VDD", "sg13_hv_pmos", PMOS_W * units * scale)]
+    """Transmission gate between a and b, on while net `on` is high, its n-well on VDDQ."""
+    widths = (max(SWITCH_MIN_W, width * units * scale) for width in (NMOS_W, PMOS_W))
+    return [mos(f"{name}n", a, on, b, "VSS", "sg13_hv_nmos", next(widths)),
+            mos(f"{name}p", a, off, b, "VDDQ", "sg13_hv_pmos", next(widths))]
+
+
+def inverter(name, output, input, supply):
+    return [mos(f"{name}n", output, input, "VSS", "VSS", "sg13_hv_nmos", 1.0),
+            mos(f"{name}p", output, input, supply, supply, "sg13_hv_pmos", 2.0)]
 
 
 def units(prefix, top, bottom, count):
@@ -64,11 +83,22 @@ def ladder():
 
 def trim():
     lines = [HEADER.format(title="Capacitor trim bank"), ".subckt aaf_trim N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS", ""]
+    lines.append(f"* quiet supply: RQ, {QUIET_UNITS} units in series from VDD")
+    nodes = ["VDD"] + [f"rq_{index}" for index in range(1, QUIET_UNITS)] + ["VDDQ"]
+    lines += [f"XRQ_{index} {nodes[index]} {nodes[index + 1]} VSS rppd {QUIET_UNIT} b=0" for index in range(QUIET_UNITS)]
+    lines.append("")
+    lines.append(f"* quiet supply: CQ, {QUIET_CAPS} NMOS gates on VDDQ")
+    lines += [mos(f"CQ_{index}", "VSS", "VDDQ", "VSS", "VSS", "sg13_hv_nmos", QUIET_CAP, QUIET_CAP)
+              for index in range(QUIET_CAPS)]
+    lines.append("")
+
     for bit in range(BITS):
-        on, off, count = f"TRIM{bit}", f"trimb{bit}", 2 ** bit
-        lines += [f"* bit {bit}: inverter for the complementary gates",
-                  mos(f"inv{bit}n", off, on, "VSS", "VSS", "sg13_hv_nmos", 1.0),
-                  mos(f"inv{bit}p", off, on, "VDD", "VDD", "sg13_hv_pmos", 2.0), ""]
+        on, off, count = f"trimq{bit}", f"trimb{bit}", 2 ** bit
+        # The pin reaches only the input inverter's gates, so its ripple stays off the switch gates
+        lines += [f"* bit {bit}: input inverter and gate driver on VDDQ"]
+        lines += inverter(f"inv{bit}", off, f"TRIM{bit}", "VDDQ")
+        lines += inverter(f"drv{bit}", on, off, "VDDQ")
+        lines.append("")
 
         lines.append(f"* bit {bit}: C1 group, {4 * count} units, gate on the N1 side, plate tied to VSS while off")
         lines += gate(f"s1_{bit}", "N1", f"c1_{bit}", on, off, count, 4)
