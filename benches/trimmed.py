@@ -40,6 +40,7 @@ Xfilter IN OUT VMID TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf
 .nodeset v(VMID)={{supply/2}} v(OUT)={{supply/2}} v(Xfilter.VMB)={{supply/2}} v(Xfilter.VBP)={{supply-1.1}}
 .nodeset v(Xfilter.Xcore.N1)={{supply/2}} v(Xfilter.Xcore.N2)={{supply/2}} v(Xfilter.Xcore.N3)={{supply/2}} v(Xfilter.Xcore.INN)={{supply/2}}
 
+
 * ADC switch held closed, as while it tracks
 Vclock CLK 0 {{supply}}
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
@@ -78,7 +79,7 @@ while searching > 0
     meas ac g0 find vdb(OUT) at=100
     let edge = g0 - 3
     meas ac f3 when vdb(OUT)=edge fall=1
-    echo "search code $&trial f3db $&f3"
+    echo "search code $&trial f3db $&f3 gain $&g0"
     if f3 < 0
       echo "search failed at code $&trial"
       let searching = 0
@@ -106,6 +107,15 @@ if abs(f3_lo - {target}) <= abs(f3_hi - {target})
 end
 echo "chosen code $&chosen after $&runs runs"
 """
+
+# Should Newton and both kinds of stepping fail, settle the circuit in a transient of 20 ms, which charges
+# the 100 nF mid-rail feed and the trim bank's quiet supply (RQ CQ about 0.16 ms). ngspice's default
+# transient start is far shorter and left both near zero. Mismatch samples at ff_hot failed Newton at
+# single codes once the bank ran from its own supply, whatever the nodesets.
+FALLBACK = "optran 0 0 0 10u 20m 0"
+
+# The filter's passband gain is +3.4 dB; a false operating point read -38 dB to -76 dB
+LOWEST_GAIN_DB = -6
 
 # Return to the corner's supply and temperature; reset restores the deck's .temp
 CORNER = """
@@ -145,10 +155,13 @@ wrdata response.dat response_db
 """
 
 REJECTION = """
-ac dec 20 100 1meg
+ac dec 40 20 1meg
 meas ac gain_1k find vdb(OUT) at=1k
 meas ac gain_100k find vdb(OUT) at=100k
 echo "supply gain $&gain_1k dB at 1 kHz, $&gain_100k dB at 100 kHz"
+meas ac gain_band max vdb(OUT) from={low} to={high}
+meas ac worst_hz max_at vdb(OUT) from={low} to={high}
+echo "supply band gain $&gain_band dB at $&worst_hz Hz"
 let rejection_db = -vdb(OUT)
 wrdata rejection.dat rejection_db
 """
@@ -159,7 +172,7 @@ TRANSIENT_OP = re.compile(r"(?i)^\s*note: transient op started")
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b|.*simulation\(s\) aborted|.*timestep too small|.*no such vector|"
                     r"note: transient op started|"
                     r".*is not a valid .* line, ignored|.*unable to open|.*undefined parameter|.*too (few|many) parameters|"
-                    r".*could not find a valid modelname|search failed)")
+                    r".*could not find a valid modelname|.*operating point failed|search failed)")
 
 
 class RunError(Exception):
@@ -179,7 +192,7 @@ def deck(mode, corner_supply, corner_temp):
              f".include {environment_of('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'circuits' / 'aaf.sp'}",
              CIRCUIT.format(nominal=NOMINAL_CODE, supply=SEARCH_SUPPLY, temp=SEARCH_TEMP),
-             ".control", SEARCH.format(target=TARGET_HZ)]
+             ".control", FALLBACK, SEARCH.format(target=TARGET_HZ)]
     ripple = 1 if mode == "psrr" else 0
     lines.append(CORNER.format(code="$&chosen", supply=corner_supply, ripple=ripple, temp=corner_temp))
     if mode == "trim":
@@ -190,7 +203,7 @@ def deck(mode, corner_supply, corner_temp):
     elif mode == "noise":
         lines.append(NOISE)
     else:
-        lines.append(REJECTION)
+        lines.append(REJECTION.format(low=BAND[0], high=BAND[1]))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -225,7 +238,8 @@ def number(log, pattern, what):
 
 def search_result(log):
     """The chosen code and the search's steps, checked against the bisection's rules."""
-    steps = [(int(float(code)), float(f3)) for code, f3 in re.findall(r"(?m)^search code (\S+) f3db (\S+)", log)]
+    found = re.findall(r"(?m)^search code (\S+) f3db (\S+)(?: gain (\S+))?", log)
+    steps = [(int(float(code)), float(f3)) for code, f3, _ in found]
     chosen = re.findall(r"(?m)^chosen code (\S+) after (\S+) runs", log)
     if not steps or len(chosen) != 1:
         raise RunError("the log holds no finished trim search")
@@ -234,6 +248,11 @@ def search_result(log):
         raise RunError(f"the search chose code {code} after {runs} runs but logged {len(steps)}")
     if any(f3 <= 0 for _, f3 in steps):
         raise RunError("a search step found no -3 dB point")
+    for (step, _), (_, _, gain) in zip(steps, found):
+        if not gain:
+            raise RunError(f"the search step at code {step} logged no gain")
+        if float(gain) < LOWEST_GAIN_DB:
+            raise RunError(f"the search step at code {step} has a gain of {float(gain):.1f} dB at 100 Hz, a false operating point")
     return code, steps
 
 
@@ -319,7 +338,7 @@ def main():
     folder = Path(environment_of("SIGNOFF_DIR"))
     supply, temp = float(environment_of("SIGNOFF_VDD")), float(environment_of("SIGNOFF_TEMP"))
 
-    log = simulate(deck(mode, supply, temp), folder, mode)
+    log = simulate(deck(mode, supply, temp), folder, mode, transient_op=True)
     code, steps = search_result(log)
     for step, f3 in steps:
         print(f"search: code {step} gives {f3:.1f} Hz at {SEARCH_TEMP} C and {SEARCH_SUPPLY} V", file=sys.stderr)
@@ -339,6 +358,8 @@ def main():
         if len(found) != 1:
             raise RunError("the log holds no supply gain")
         figures["psrr_1k_db"], figures["psrr_100k_db"] = (-float(value) for value in found[0])
+        figures["psrr_band_db"] = -number(log, r"(?m)^supply band gain (\S+) dB", "supply band gain")
+        figures["psrr_band_hz"] = number(log, r"(?m)^supply band gain \S+ dB at (\S+) Hz", "frequency of the band's worst rejection")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
