@@ -131,6 +131,39 @@ def folded_rms(frequency, density, rate, low, high):
     return math.sqrt(share[inside].sum())
 
 
+def folding_weights(frequency, rate, low, high, top=None):
+    """Weights on the analysis points whose sum against the squared density is the folded power.
+
+    The sum equals folded_rms squared for the same points, with the spectrum cut at `top` when it
+    is given. One set of weights then folds every device's spectrum of a noise run at once."""
+    frequency = numpy.asarray(frequency, float)
+    if frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasureError("noise frequencies must rise")
+    top = frequency[-1] if top is None else float(top)
+    if not frequency[0] < top <= frequency[-1] * (1 + 1e-9):
+        raise MeasureError(f"{top:g} Hz lies outside the analysis ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    top = min(top, frequency[-1])
+
+    # Build the same grid as folded_rms, cut at the top
+    step = min((high - low) / 200, rate / 400)
+    grid = numpy.unique(numpy.concatenate([frequency[frequency < top], numpy.arange(frequency[0], top, step), [top]]))
+    middle = (grid[:-1] + grid[1:]) / 2
+    aliases = numpy.abs(middle - rate * numpy.round(middle / rate))
+    half = numpy.where((aliases >= low) & (aliases <= high), numpy.diff(grid) / 2, 0)
+    on_grid = numpy.zeros(grid.size)
+    on_grid[:-1] += half
+    on_grid[1:] += half
+
+    # Hand each grid point's weight to the two analysis points that it is interpolated from
+    right = numpy.clip(numpy.searchsorted(frequency, grid, side="right"), 1, frequency.size - 1)
+    left = right - 1
+    fraction = numpy.clip((grid - frequency[left]) / (frequency[right] - frequency[left]), 0, 1)
+    weights = numpy.zeros(frequency.size)
+    numpy.add.at(weights, left, on_grid * (1 - fraction))
+    numpy.add.at(weights, right, on_grid * fraction)
+    return weights
+
+
 def run_post(name, main):
     """Run a post script on the bench's run folder; a measurement that can't be made fails it with its reason."""
     try:

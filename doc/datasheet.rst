@@ -343,9 +343,79 @@ On a code step the off units' plates, which rest near VSS (C1 and C3) or OUT (C2
 Noise in the samples
 --------------------
 
-The noise row of the specification integrates .noise of OUT from 20 Hz to 20 kHz and divides it by the passband gain (15.0 uVrms at tt and 27 C). The ADC samples at 64 kS/s, so OUT's broadband noise above 32 kHz folds into the band. Its level is set by the amplifier's closed-loop bandwidth and by the noise of its second stage, which reaches OUT once the loop runs out of gain. The noise bench therefore also prints a folded estimate, every frequency of .noise of OUT up to 10 MHz moved onto its alias at 64 kS/s: 26.9 uVrms input-referred at tt and 27 C. ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate. The real-number model injects every source as it arises and samples OUT at 64 kS/s. Its 0.5 s record gives 26.97 uVrms at tt, within 0.3 % of the estimate.
+The noise row of the specification integrates .noise of OUT from 20 Hz to 20 kHz and divides it by the passband gain (14.9 uVrms on the schematic at tt and 27 C, noise bench). The ADC samples at 64 kS/s, so broadband noise above 32 kHz also folds into the band. ngspice has no periodic noise analysis and its devices are silent in transient, so the folded noise is estimated from .noise. Every frequency of the spectrum is moved onto its alias at 64 kS/s, and what lands between 20 Hz and 20 kHz is kept and referred to the input by the passband gain.
 
-The ADC adds its own sampled kT/C noise, which this IP does not include. For 4 pF at 27 C that is 32 uVrms at the ADC's input, white over 0 to 32 kHz, so about 25 uVrms of it falls from 20 Hz to 20 kHz (17 uVrms referred to IN). Budget for it at the chip level beside the folded figure.
+The estimate is read at HOLD, the ADC's 4 pF with its switch closed, because that is where the ADC samples. The density at OUT levels off near 6 nV/rtHz (6.2 at 30 MHz and 6.0 at 100 MHz, sampled bench), and only the switch and the 4 pF bring it down, so a fold of OUT grows with its upper limit while a fold of HOLD converges. The noise bench folds HOLD up to 100 MHz and leaves out the ADC switch's own devices. Its folded figure is therefore the filter's noise in the samples without the ADC's kT/C noise, 29.3 uVrms on the schematic at tt and 27 C. The 100 MHz limit misses 1.8 % of the filter's folded power up to 1 GHz. A limit of 10 MHz would miss 16.9 % of it up to 100 MHz, and the former estimate, OUT folded to 10 MHz, falls 14.6 % short in power.
+
+The figures below come from the sampled bench (``signoff sim characterisation/characterisation.toml sampled --corner tt``), on the schematic at tt and 27 C with the searched code 7. They are input-referred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folded noise in the samples
+     - uVrms
+   * - HOLD to 100 MHz, every source
+     - 32.2
+   * - HOLD to 10 MHz, every source
+     - 28.4
+   * - HOLD to 1 GHz, every source
+     - 32.6
+   * - HOLD to 100 MHz, the filter without the ADC switch (the noise bench's figure)
+     - 29.3
+   * - HOLD to 100 MHz, the ADC switch's own devices
+     - 13.4
+   * - OUT to 10 MHz (the former estimate)
+     - 27.1
+   * - OUT to 100 MHz
+     - 41.5
+   * - kT/C of 4 pF at 27 C, sampled, 20 Hz to 20 kHz
+     - 17.2
+
+Of the folded power at HOLD up to 100 MHz, 21.9 % lies above 10 MHz, and of the power up to 1 GHz, 2.5 % lies above 100 MHz. The ADC switch's own devices give 13.4 uVrms, less than a full kT/C of 4 pF (32.2 uVrms at HOLD, 25.4 uVrms of it in band, 17.2 uVrms at IN), because the amplifier's output resistance above its loop's bandwidth shares that kT/C with the switch. That kT/C belongs to the ADC, so budget for it at the chip level beside the filter's figure. With the testbench's switch, filter and switch together give 32.2 uVrms.
+
+The sources of the folded power at HOLD up to 100 MHz are listed below, from the same run. Each device's spectrum is folded as the total is, and the parts add up to the total within 0.01 %. The amplifier's output stage, its nulling resistor and the bias give almost all of their share above 1 MHz, where the amplifier's loop has run out of gain. The ladder gives its share in band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share of the folded power (%)
+     - Part of the share from above 1 MHz (%)
+   * - Amplifier output stage (M5, M6)
+     - 11.7
+     - 97
+   * - Amplifier nulling resistor
+     - 14.7
+     - 98
+   * - Amplifier input pair
+     - 13.6
+     - 43
+   * - Amplifier loads and tail
+     - 3.6
+     - 50
+   * - Ladder R1, R2, R3
+     - 1.1, 4.0, 13.4
+     - 1
+   * - Divider RF and RG
+     - 6.8, 3.1
+     - 35
+   * - Bias
+     - 8.5
+     - 95
+   * - Buffer
+     - 2.3
+     - 22
+   * - Trim bank
+     - 0.1
+     - 32
+   * - ADC switch
+     - 17.3
+     - 93
+   * - Source resistor and VMID feed
+     - under 0.1
+     - 0
+
+The real-number model samples OUT, and it was compared only with the former estimate (26.97 against 26.9 uVrms, extracted, model bench at tt). The folded row of the Performance table also holds the former estimate from the extracted run. The sampled bench was run at tt and 27 C only.
 
 Layout and MIM area
 -------------------
