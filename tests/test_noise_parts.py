@@ -53,7 +53,7 @@ def test_schematic_names(source, part):
 def test_neighbours_across_a_node_stay_apart_in_the_schematic():
     # the last RF unit and the first RG unit both end on INN
     assert trimmed.noise_part(f"{DIVIDER}.xrf_13.nr1") != trimmed.noise_part(f"{DIVIDER}.xrg_0.nr1")
-    # units 1 and 10 of R1 are one part, and unit 10 is no part of R2
+    # units 1 and 10 of R1 are one part
     assert trimmed.noise_part(f"{LADDER}.xr1_1.nr1") == trimmed.noise_part(f"{LADDER}.xr1_10.nr1")
 
 
