@@ -121,8 +121,7 @@ echo "chosen code $&chosen after $&runs runs"
 
 # Should Newton and both kinds of stepping fail, settle the circuit in a transient of 20 ms, which charges
 # the 100 nF mid-rail feed and the trim bank's quiet supply (RQ CQ about 0.16 ms). ngspice's default
-# transient start is far shorter and left both near zero. Mismatch samples at ff_hot failed Newton at
-# single codes once the bank ran from its own supply, whatever the nodesets.
+# transient start is far shorter and left both near zero.
 FALLBACK = "optran 0 0 0 10u 20m 0"
 
 # The filter's passband gain is +3.4 dB; a false operating point read -38 dB to -76 dB

@@ -12,6 +12,9 @@ Floating switched plates
 Trim pins at -12.8 V in the benches
    The testbench's trim driver gave a high bit as -12.8 V. ngspice pasted the brace expression for the bit into the B-source without parentheses, so the product with v(VDD) bound to the last term only. The bit expression is now bracketed.
 
+THD at code 15 from the series gates
+   The redrawn core read -76.0 dBc at ss_cold and code 15, against -79.8 dBc on the first drawing, and its schematic read -73.57 dBc there, against -77.4 dBc before the core was drawn. The loss was split on the schematic with the thd bench at ss_cold and code 15, one change at a time in a copy of the netlist. Taking out the junctions of the C2 series gates gave -73.58 dBc, the junctions of every trim switch -73.59 dBc, an ideal channel for the C2 series gates -73.59 dBc, and no off shunt gates -73.57 dBc. Ideal ladder resistors, divider resistors, MIM units, an ideal amplifier and no ADC switch each moved it by at most 1.1 dB. Only the series switches' own width mattered: each family's series switches replaced by 1 Ohm gave -77.56 dBc (C2), -75.75 dBc (C1) and -76.98 dBc (C3), and all three -91.24 dBc. The cause is the gate-to-channel charge of the series gates, a capacitance on N1 to N3 that changes with the node's voltage, which the C2 units' turn-round had put on N2. Scaling every switch width on the bank's new supply gave -73.62 dBc at the first width (1 um NMOS, 2 um PMOS a C3 unit), -78.89 dBc at half, -81.63 dBc at a third and -85.58 dBc at 0.25 um each, and at 0.125 um each it fell back to -83.28 dBc as the channel resistance began to bend the response. The switches are now 0.25 um a C3 unit for both kinds, with a 0.5 um minimum, and Ron C stays near 0.1 us against the ladder's 20 us.
+
 Benches
 -------
 
