@@ -2,10 +2,10 @@
 .include ../circuits/aaf.sp
 
 * input amplitude 0.6 V over the passband gain beta
-.param code=7 ramp=20u period=15.625u amplitude={0.6/1.4831}
+.param code=7 period=15.625u amplitude={0.6/1.4831}
 
-* supplies and power-up ramp
-Vsupply VDD 0 PWL(0 0 {ramp} {vdd})
+* supplies
+Vsupply VDD 0 {vdd}
 Vclock_supply VDDCLK 0 {vdd}
 
 * 1 kHz tone from 1 kOhm
@@ -19,17 +19,26 @@ Xcode TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 trim_drive code={code}
 Xfilter IN OUT VMID TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf
 
 * ADC switch, tracking while CLK is high
-* The switch tracks without a break while the filter settles and starts to sample at 56 periods
-* (0.875 ms), eight periods before the record. Each clock edge costs the simulator many small steps,
-* so this halves the run, and the record's samples come out as with the clock running from zero.
-Vclock CLK 0 PULSE({vdd} 0 {56*period+period/2} 2n 2n {period/2-2n} {period})
+* The switch tracks without a break while the filter settles and starts to sample at 38.5 periods,
+* two periods before the record at 40 periods (0.625 ms). Each clock edge costs the simulator many
+* small steps, and the tracked samples came out as with the clock starting six periods earlier.
+Vclock CLK 0 PULSE({vdd} 0 {38*period+period/2} 2n 2n {period/2-2n} {period})
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
 
-.ic v(VMID)={vdd/2}
+* start from the operating point
+* Hold the mid-rail feed, the ladder and the trim bank's quiet supply VDDQ while Newton solves the
+* operating point; the transient releases them. Without the holds the resistor models warned during
+* the iterations, and without VDDQ no operating point was found at tt and codes 11 and 13. The drawn
+* trim bank must keep VDDQ as a labelled net, because an .ic on a missing node stops the run.
+.ic v(VMID)={vdd/2} v(IN)={vdd/2}
+.ic v(Xfilter.Xcore.N1)={vdd/2} v(Xfilter.Xcore.N2)={vdd/2} v(Xfilter.Xcore.N3)={vdd/2} v(Xfilter.Xcore.Xtrim.VDDQ)={vdd}
+.nodeset v(OUT)={vdd/2} v(Xfilter.VMB)={vdd/2} v(Xfilter.VBP)={vdd-1.1}
+
+* run to just past the last held sample
+* Keep the largest step at 1 us. At 2 us the tracked samples moved by up to 8 uV from those at
+* 0.4 us, at 1 us by 2 uV.
 .save v(OUT) v(HOLD)
-* Keep the largest step at 0.4 us. At 0.5 us the run at ss_cold and code 14 stopped on a timestep too
-* small during power-up, where the clock no longer forces short steps.
-.tran 0.1u 2.01m 0 0.4u uic
+.tran 0.1u 1.626m 0 1u
 .control
 run
 wrdata thd.dat v(OUT) v(HOLD)

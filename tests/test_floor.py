@@ -9,11 +9,13 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "n
 
 
 def thd_deck_around_ideal_filter():
-    """The thd bench with its time step and tolerances, but an ideal gain of beta in place of the filter"""
+    """The thd bench with its time step and tolerances, but an ideal gain of beta in place of the filter and without its holds on the filter's nodes"""
     text = (ROOT / "benches" / "thd.sp").read_text()
     text = re.sub(r"(?m)^\.include .*aaf\.sp\n", "", text)
     text, replaced = re.subn(r"(?m)^Xfilter .*$", "Vmiddle middle 0 {vdd/2}\nEideal OUT middle source base 1.4831", text)
     assert replaced == 1
+    text, dropped = re.subn(r"(?m)^\.(ic|nodeset) .*Xfilter\..*\n", "", text)
+    assert dropped == 2
     header = [f".lib {KIT}/models/cornerMOShv.lib mos_tt", f".lib {KIT}/models/cornerCAP.lib cap_typ",
               ".temp 27", ".param vdd=3.3", ".option method=gear reltol=1e-4", f".include {ROOT / 'benches' / 'fixture.sp'}"]
     title, body = text.split("\n", 1)
