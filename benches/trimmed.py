@@ -363,7 +363,7 @@ PARTS = {
                   (r"xm[56]", "output stage"), (r"xrz", "nulling resistor"), (r"xcc\d+", "Miller capacitor")],
     "aaf_divider": [(r"xrf_\d+", "RF"), (r"xrg_\d+", "RG")],
     "aaf_ladder": [(r"xr([123])_\d+", "R{}"), (r"xc([123])_\d+", "C{}")],
-    "aaf_trim": [(r"xrq_\d+", "RQ"), (r"xcq_\d+", "CQ"), (r"x[sht][123]_\d+[np]?", "switches"),
+    "aaf_trim": [(r"xrq_\d+", "RQ"), (r"xcq_\d+", "CQ"), (r"xdq", "clamp"), (r"x[sht][123]_\d+[np]?", "switches"),
                  (r"x(?:inv|drv)\d+[np]", "inverters"), (r"xc([123])_\d+_\d+", "C{}")],
 }
 

@@ -133,6 +133,9 @@ XCQ_43 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u p
 XCQ_44 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
 XCQ_45 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
 
+* quiet supply: clamp to VDD
+XDQ VDD VDD VDDQ VDDQ sg13_hv_pmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
+
 * bit 0: input inverter and gate driver on VDDQ
 Xinv0n trimb0 TRIM0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u
 Xinv0p trimb0 TRIM0 VDDQ VDDQ sg13_hv_pmos w=2u l=0.45u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u

@@ -22,6 +22,11 @@ QUIET_UNIT = "w=0.5u l=48u"   # rppd, about 25 kOhm at tt
 QUIET_UNITS = 80              # RQ about 2.0 MOhm
 QUIET_CAP = 20.0              # sg13_hv_nmos 20/20, 1.76 pF at 3.3 V
 QUIET_CAPS = 46               # CQ about 81 pF
+# A PMOS from VDDQ to VDD with its gate on VDD conducts only once VDDQ lies a threshold above VDD, so
+# VDDQ follows VDD down when the supply falls. It also bounds VDDQ in Newton's iterations. Without it
+# the operating point failed at tt and -20 C at code 7, and at single codes of mismatch samples at
+# ff_hot, even with the simulator's 1 TOhm shunts.
+CLAMP_W = 1.0
 
 # Switch per C3 unit; every group scales it with its unit count so Ron C stays equal, and the
 # smallest groups keep SWITCH_MIN_W.
@@ -90,6 +95,9 @@ def trim():
     lines.append(f"* quiet supply: CQ, {QUIET_CAPS} NMOS gates on VDDQ")
     lines += [mos(f"CQ_{index}", "VSS", "VDDQ", "VSS", "VSS", "sg13_hv_nmos", QUIET_CAP, QUIET_CAP)
               for index in range(QUIET_CAPS)]
+    lines.append("")
+    lines.append("* quiet supply: clamp to VDD")
+    lines.append(mos("DQ", "VDD", "VDD", "VDDQ", "VDDQ", "sg13_hv_pmos", CLAMP_W))
     lines.append("")
 
     for bit in range(BITS):
