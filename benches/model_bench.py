@@ -351,7 +351,7 @@ def filter_deck(supply, temp):
              # keep the code in a variable, because the vector goes with its plot
              'set searched = "$&chosen"']
     lines.append(trimmed.CORNER.format(code="$searched", supply=supply, ripple=0, temp=temp))
-    lines.append(trimmed.NOISE)
+    lines.append(trimmed.NOISE.format(stop=f"{trimmed.FOLD_TOP * trimmed.OVERSHOOT:g}"))
     lines.append(trimmed.CORNER.format(code="$searched", supply=supply, ripple=1, temp=temp))
     lines += [SUPPLY_POINTS % {"hz": hz} for hz in SUPPLY_HZ]
     for code in CODES:
@@ -457,6 +457,8 @@ def main():
         print(f"rejection at {hz:g} Hz: model {model_rejection[hz]:.2f} dB, transistors {transistor_rejection[hz]:.2f} dB",
               file=sys.stderr)
 
+    # The model samples OUT at a 0.061 us step, which carries noise up to 8 MHz and leaves out the ADC
+    # switch, so it is held against the transistors' OUT folded to 10 MHz, not against HOLD to 100 MHz.
     figures = {
         "code": code,
         "f3db_error_pct": max(percent(model_f3db[step], transistor_f3db[step]) for step in CODES),
@@ -467,7 +469,8 @@ def main():
         "gbw_mhz": amplifier["gbw_hz"] / 1e6,
         "model_noise_uvrms": model_noise,
         "folded_uvrms": transistor_noise["folded_uvrms"],
-        "noise_error_pct": percent(model_noise, transistor_noise["folded_uvrms"]),
+        "out_folded_uvrms": transistor_noise["out_folded_uvrms"],
+        "noise_error_pct": percent(model_noise, transistor_noise["out_folded_uvrms"]),
         "psrr_error_db": max(abs(model_rejection[hz] - transistor_rejection[hz]) for hz in SUPPLY_HZ),
     }
     for name, value in figures.items():

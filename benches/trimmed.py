@@ -582,7 +582,7 @@ def noise_figures(folder, log):
     for name, value in sorted(held_parts.items(), key=lambda item: -item[1])[:LISTED]:
         print(f"folded contribution {name}: {math.sqrt(value) / passband * 1e6:.3f} uVrms input-referred", file=sys.stderr)
     return {"input_uvrms": total / passband * 1e6, "folded_uvrms": math.sqrt(own) / passband * 1e6,
-            "passband_gain": passband}
+            "out_folded_uvrms": estimate / passband * 1e6, "passband_gain": passband}
 
 
 def sampled_figures(folder, log, temp):
