@@ -8,7 +8,7 @@ LEAVES := aaf_opamp aaf_divider aaf_ladder aaf_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout capacitance plot figures records function crossings transients port test unit signoff clean
+.PHONY: all netlists layout capacitance plot figures records function crossings transients sampled port test unit signoff clean
 
 all: function
 
@@ -47,12 +47,16 @@ function: layout
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml
 
-# power-up, trim code step and overload recovery at the typical corner, for the datasheet
-transients:
+# power-up, trim code step and overload recovery at the typical corner on the extracted core, for the datasheet
+transients: layout
 	$(SIGNOFF) sim characterisation/characterisation.toml power_up --corner tt
 	$(SIGNOFF) sim characterisation/characterisation.toml code_step --corner tt
 	$(SIGNOFF) sim characterisation/characterisation.toml overload --corner tt
 	$(SIGNOFF) sim characterisation/characterisation.toml overload --corner tt --at amplitude=0.3
+
+# folded noise read where the ADC samples, to 1 GHz and by source, on the extracted core at tt, outside CI
+sampled: layout
+	$(SIGNOFF) sim characterisation/characterisation.toml sampled --corner tt
 
 # tapered against untapered ladder on schematic .noise, outside CI
 port:

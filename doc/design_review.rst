@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - medium
      - The psrr bench now searches the code for the corner's process, and its trim driver puts each high pin on the rippled VDD. The switches are 1/0.45 NMOS and 2/0.45 PMOS a C3 unit, so the path is small.
      - psrr bench at every corner; a single AC run at ff_hot, code 14, with the high pins rippled and quiet
-     - Rejection at 1 kHz 67.3 to 69.0 dB over the corners. At ff_hot and code 14 the rippled pins gave 76.4 dB and quiet pins 75.6 dB, so the path moves the figure by less than 1 dB.
+     - First bank, schematic: rejection at 1 kHz 67.3 to 69.0 dB over the corners, and at ff_hot and code 14 the rippled pins gave 76.4 dB and quiet pins 75.6 dB. That conclusion held for the first bank only. On the redrawn core the pins alone gave 53.7 dB at 8 kHz at ff_hot, and quiet pins raised the figure by 6.5 dB (E1, E2).
    * - L3
      - The core's own configuration lists only the four drawn leaves, so a copy of the loop bench stops on the bias and buffer, which it uses without including them. An ideal VBP or VMB source would break the rule against ideal sources between blocks.
      - low
