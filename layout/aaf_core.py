@@ -740,17 +740,25 @@ TRIM_FAMILIES = TRIM_HALF + [3] + TRIM_HALF[::-1]
 # A dummy strip of 3 um keeps its TopMetal1 wider than TM1.a after the cmim PCell's inset.
 RING_WIDTH = 3.0
 
-# Bits of the switch row, left half then right half. The right half runs mirrored, so every
-# bit's C3 switches and riser sit near the middle, under the C3 columns.
-TRIM_HALVES = ((3, 1), (0, 2))
+# Bits of the switch row from left to right, each with its steps forward (inverters, C1, C2, C3)
+# or reversed. Bits 1 and 0 keep their C3 switches and risers near the middle, under the C3
+# columns, and the inverters of the two bits in each half stand side by side, so the pin lines
+# cross the CQ rows in two gaps only. The array is centred on the start of bit 0.
+TRIM_ORDER = ((3, "reversed"), (1, "forward"), (0, "reversed"), (2, "forward"))
 
 # Metal3 switch rails from the array down to the switches. Each local net of a bit
-# (TRIM, trimb) or of a group (its plate) keeps to one track shared with the other bits.
-# N3 runs between VSS and a second VSS rail, the shield.
-TRIM_TRACKS = ["plate", "OUT", "N2", "N1", "shield", "N3", "VSS", "VDD", "trimb", "TRIM"]
-TRIM_GLOBAL_NETS = ["OUT", "N3", "N2", "N1", "VDD", "VSS"]
+# (trimq, trimb) or of a group (its plate) keeps to one track shared with the other bits.
+# N3 runs between VSS and a second VSS rail, the shield. The VDDQ and gate drive rails lie
+# under VSS, on the switches' side, so none of them runs beside a ladder node's rail.
+TRIM_TRACKS = ["plate", "OUT", "N2", "N1", "shield", "N3", "VSS", "VDDQ", "trimq", "trimb"]
+TRIM_GLOBAL_NETS = ["OUT", "N3", "N2", "N1", "VSS", "VDDQ"]
+TRIM_PORTS = ["OUT", "N3", "N2", "N1", "VSS"]
 RAIL_WIDTH, RAIL_PITCH = 1.0, 2.0
 TRIM_TAP = 0.3
+
+# The TRIM pins run on Metal2 from the input inverters' gates straight down to the lower edge.
+# Their two gate lines meet this far under the switch row.
+PIN_JOIN = 2.0
 
 # The PMOS ThickGateOx reaches 0.62 um past the active area, so devices stand 2.5 um apart to keep
 # the 0.86 um of TGO.e between neighbours.
@@ -760,32 +768,76 @@ TRIM_SPACING = 2.5
 # spacing of V2.b1 to V4.b1 for larger arrays.
 TRIM_RISER = 1.4
 
+# Quiet supply under the switch row: RQ in one row of rppd units at the left end, CQ in rows of
+# NMOS gates, each row on its own substrate tie strip with its gates joined by a Metal1 strap.
+# The units stand 1.4 um apart, which keeps 0.5 um between their SalBlock (Sal.b 0.42 um).
+QUIET_PITCH = 1.4
+QUIET_DROP = 1.0
+CQ_SPACING = 2.5
+# substrate tie strip, its gap to the gates' active area, and the gap from a gate bar to the next strip
+CQ_TIE, CQ_TIE_GAP, CQ_BAR_GAP = 1.0, 1.0, 0.6
+# free space kept around each pin and supply line that runs down through the CQ rows
+CQ_CLEAR = 1.5
+# top of the CQ rows under the switch row, which keeps them clear of its n-wells and pin joins
+QUIET_BELOW_ROW = 4.0
+
 
 def read_schematic(path=TRIM_SCHEMATIC):
-    """Switches by instance name, and the unit count of each plate group"""
-    switches, units = {}, Counter()
+    """Switches, MOS capacitors and resistors by instance name, and the unit count of each plate group"""
+    switches, capacitors, resistors, units = {}, {}, {}, Counter()
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields or not fields[0].startswith("X"):
             continue
-        if fields[3] == "cap_cmim":
-            units[fields[1]] += 1
+        name = fields[0]
+        nodes = [field for field in fields[1:] if "=" not in field]
+        nodes, model = nodes[:-1], nodes[-1]
+        values = dict(field.split("=") for field in fields[1:] if "=" in field)
+        if model == "cap_cmim":
+            units[nodes[0]] += 1
             continue
-        name, drain, gate, source, _, model = fields[:6]
-        values = dict(field.split("=") for field in fields[6:])
-        kind = "pmosHV" if "pmos" in model else "nmosHV"
         w, l = (float(values[key].rstrip("u")) for key in ("w", "l"))
-        switches[name] = (drain, gate, source, kind, w, l, int(values.get("ng", 1)))
-    return switches, units
+        if model == "rppd":
+            resistors[name] = (*nodes, w, l)
+        elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            drain, gate, source, bulk = nodes
+            kind = "pmosHV" if "pmos" in model else "nmosHV"
+            device = (drain, gate, source, kind, w, l, int(values.get("ng", 1)))
+
+            # A MOS with drain, source and body on one net is a gate capacitor.
+            if drain == source == bulk:
+                capacitors[name] = device
+            else:
+                switches[name] = device
+        else:
+            raise RuntimeError(f"{path.name}: no drawing for {model} ({name})")
+    return switches, capacitors, resistors, units
+
+
+def series_chain(resistors):
+    """Resistors in order along their single series chain, as (name, first node, last node)"""
+    ends = {first: (name, second) for name, (first, second, *_) in resistors.items()}
+    seconds = {second for first, second, *_ in resistors.values()}
+    starts = [node for node in ends if node not in seconds]
+    if len(starts) != 1 or len(ends) != len(resistors):
+        raise RuntimeError("the resistors of the trim bank do not form one series chain")
+    chain, node = [], starts[0]
+    while node in ends and len(chain) < len(resistors):
+        name, node = ends[node]
+        chain.append(name)
+    if len(chain) != len(resistors):
+        raise RuntimeError("the resistors of the trim bank do not form one series chain")
+    return chain, starts[0], node
 
 
 def track_of(net):
-    if net in TRIM_GLOBAL_NETS or net == "shield":
+    if net in TRIM_TRACKS:
         return net
+    for prefix in ("trimq", "trimb"):
+        if net.startswith(prefix):
+            return prefix
     if net.startswith("TRIM"):
-        return "TRIM"
-    if net.startswith("trimb"):
-        return "trimb"
+        raise RuntimeError(f"pin {net} has no rail")
     return "plate"
 
 
@@ -861,6 +913,7 @@ class SwitchRow:
         self.rails = {track: (rail_top - index * RAIL_PITCH - RAIL_WIDTH, rail_top - index * RAIL_PITCH)
                       for index, track in enumerate(TRIM_TRACKS)}
         self.taps = []
+        self.pins = {}
 
     def tap(self, net, x, y, width=TRIM_TAP):
         rail_bottom, rail_top = self.rails[track_of(net)]
@@ -880,11 +933,17 @@ class SwitchRow:
             self.tap(source if index % 2 == 0 else drain, (left + right) / 2 - TRIM_TAP / 2, self.y)
 
         # Carry the gate bar past the last strip
-        _, bar_bottom, _, bar_top = mos.gate_bar(top=True)
+        # A pin's gate bar lies under the device, so that its line goes down and crosses no rail.
+        pin = gate.startswith("TRIM")
+        _, bar_bottom, _, bar_top = mos.gate_bar(top=not pin)
         gate_x = mos.strips[-1][1] + 0.45
         d.box(self.cell, "Metal1", mos.gates[-1][0], bar_bottom, gate_x + TRIM_TAP, bar_top)
         d.via(self.cell, "Metal1", "Metal2", gate_x, bar_bottom, gate_x + TRIM_TAP, bar_top)
-        self.tap(gate, gate_x, bar_bottom)
+        if pin:
+            d.box(self.cell, "Metal2", gate_x, self.y - PIN_JOIN, gate_x + TRIM_TAP, bar_top)
+            self.pins.setdefault(gate, []).append(gate_x)
+        else:
+            self.tap(gate, gate_x, bar_bottom)
         return mos.strips[-1][1] + 0.07
 
     def well_tap(self, name, net, x):
@@ -901,16 +960,25 @@ class SwitchRow:
             if device[3] == "nmosHV":
                 x = self.mos(x, device) + TRIM_SPACING
 
-        # Add the PMOS and their n-well
+        # Add the PMOS and their n-well on VDDQ
         pmos = [device for device in devices if device[3] == "pmosHV"]
         x += 1.0
         well_left = x - 0.62
         for device in pmos:
             x = self.mos(x, device) + TRIM_SPACING
-        x = self.well_tap("ntap1", "VDD", x - 1.0)
+        x = self.well_tap("ntap1", "VDDQ", x - 1.0)
         height = max(w / ng for _, _, _, _, w, _, ng in pmos)
         self.drawing.box(self.cell, "NWell", well_left, self.y - 0.62, x + 0.62, self.y + height + 0.62)
         return x + 2.62
+
+    def draw_pins(self, bottom):
+        """Join each pin's gate lines under the row, then run its first line on to the lower edge"""
+        d = self.drawing
+        low = self.y - PIN_JOIN
+        for pin, xs in self.pins.items():
+            d.box(self.cell, "Metal2", min(xs), low, max(xs) + TRIM_TAP, low + TRIM_TAP)
+            d.box(self.cell, "Metal2", min(xs), bottom, min(xs) + TRIM_TAP, low)
+            d.label(self.cell, "Metal2", pin, min(xs) + TRIM_TAP / 2, bottom + 0.5)
 
     def draw_rails(self, left, right):
         spans = {}
@@ -919,7 +987,7 @@ class SwitchRow:
             spans[net] = (min(low, x1), max(high, x2))
         for net, (x1, x2) in spans.items():
             if net in TRIM_GLOBAL_NETS or net == "shield":
-                x1, x2 = left, right + 0.5
+                x1, x2 = min(left, x1), max(right + 0.5, x2)
             else:
                 x1, x2 = x1 - 0.5, x2 + 0.5
             rail_bottom, rail_top = self.rails[track_of(net)]
@@ -945,10 +1013,111 @@ class SwitchRow:
             self.taps.append((track, x, x + TRIM_RISER))
 
 
+def free_places(left, right, width, spacing, blocked, count):
+    """Up to count places of a given width from left to right, clear of the blocked spans"""
+    places, x = [], left
+    while x + width <= right and len(places) < count:
+        clashes = [high for low, high in blocked if x < high and x + width > low]
+        if clashes:
+            x = max(clashes)
+        else:
+            places.append(x)
+            x += width + spacing
+    return places
+
+
+def draw_quiet_supply(d, cell, row, resistors, capacitors, left, right, top, blocked):
+    """RQ from VDD at the left end and CQ in rows beside it, the highest gate strap at `top`.
+
+    The CQ gates keep clear of the spans in `blocked`, and the VSS and VDDQ lines between RQ
+    and CQ rise to the row's rails. Returns the lower edge of the leaf."""
+    chain, supply, quiet = series_chain(resistors)
+    if (supply, quiet) != ("VDD", "VDDQ"):
+        raise RuntimeError(f"RQ runs from {supply} to {quiet}, not from VDD to VDDQ")
+    sizes = {resistors[name][3:] for name in chain}
+    if len(sizes) != 1:
+        raise RuntimeError("RQ has units of more than one size")
+    (w, l), = sizes
+    gates = set(capacitors.values())
+    if len(gates) != 1:
+        raise RuntimeError("CQ has gates of more than one size")
+    (_, gate, _, kind, gate_w, gate_l, fingers), = gates
+    if gate != "VDDQ" or kind != "nmosHV":
+        raise RuntimeError("CQ must be NMOS gates on VDDQ")
+
+    # Measure one CQ gate
+    probe = d.pcell(kind, w=f"{gate_w:g}u", l=f"{gate_l:g}u", ng=fingers)
+    active = d.shapes_of(probe, "Activ")[0]
+    width, height = active[2] - active[0], active[3] - active[1]
+    strap = (height + 0.21, height + 0.51)
+    pitch = CQ_TIE + CQ_TIE_GAP + height + 0.54 + CQ_BAR_GAP
+
+    # Fill rows right of RQ and the supply lines, as many as the gates need
+    rq_right = left + 0.2 + (len(chain) - 1) * QUIET_PITCH + 0.7
+    drops = {"VSS": rq_right + 1.5, "VDDQ": rq_right + 2.5 + QUIET_DROP}
+    start = drops["VDDQ"] + QUIET_DROP + 2.0
+    places = free_places(start, right - 0.5, width, CQ_SPACING, blocked, len(capacitors))
+    if not places:
+        raise RuntimeError("no room for a CQ gate under the switch row")
+    rows = math.ceil(len(capacitors) / len(places))
+    base = top - strap[1] - CQ_TIE - CQ_TIE_GAP - (rows - 1) * pitch
+    far = max(places) + width + 0.5
+
+    # Place the gates, strips down to their row's tie
+    names = sorted(capacitors, key=lambda name: int(name.rsplit("_", 1)[1]))
+    for index, name in enumerate(names):
+        row_index, column = divmod(index, len(places))
+        y = base + row_index * pitch + CQ_TIE + CQ_TIE_GAP
+        gate = Mos(d, cell, kind, gate_w, gate_l, fingers, places[column], y)
+        gate.gate_bar(top=True)
+        for strip_left, strip_right in gate.strips:
+            d.box(cell, "Metal1", strip_left, y - CQ_TIE_GAP - 0.5, strip_right, y + 0.5)
+
+    # Place RQ, its last unit's lower end level with the lowest gate strap
+    # An even count of units leaves both ends at the bottom, VDD at the left corner.
+    rq_y = base + CQ_TIE + CQ_TIE_GAP + strap[0] + 0.43
+    units = ResistorRow(d, cell, {"w": f"{w:g}u", "l": f"{l:g}u", "b": 0}, left + 0.2, rq_y, QUIET_PITCH,
+                        len(chain))
+    links = series_links(list(range(len(chain))))
+    for first, second, side in links:
+        units.link(first, second, side)
+    if links[0][2] != "top" or links[-1][2] != "top":
+        raise RuntimeError("RQ needs an even count of units to end at the bottom")
+    quiet_end = units.terminal(len(chain) - 1, "bottom")[0]
+
+    # Lay a tie strip and a gate strap along every row, the lowest strap from RQ's VDDQ end
+    # Only the lowest tie strip runs on under RQ, which it ties, since a strip across the units
+    # would cut their poly.
+    for row_index in range(rows):
+        y = base + row_index * pitch
+        tie_left = drops["VSS"] - 0.5 if row_index else left
+        d.place(cell, d.pcell("ptap1", w=f"{far - tie_left:.2f}u", l=f"{CQ_TIE:g}u"), tie_left, y)
+        gate_y = y + CQ_TIE + CQ_TIE_GAP
+        d.box(cell, "Metal1", drops["VDDQ"] if row_index else quiet_end, gate_y + strap[0], far, gate_y + strap[1])
+        d.via(cell, "Metal1", "Metal2", drops["VSS"], y + 0.03, drops["VSS"] + QUIET_DROP, y + CQ_TIE - 0.03)
+        d.via(cell, "Metal1", "Metal2", drops["VDDQ"], gate_y + strap[0], drops["VDDQ"] + QUIET_DROP,
+              gate_y + strap[1])
+
+    # Raise VSS and VDDQ to their rails
+    for net, x in drops.items():
+        row.tap(net, x, base + 0.03, width=QUIET_DROP)
+
+    # Bring VDD to the lower edge
+    bottom = base - 1.5
+    middle = units.riser(0, "bottom", bottom)
+    d.label(cell, "Metal2", "VDD", middle, bottom + 0.5)
+
+    rq_box = (left, rq_y - 0.61, rq_right, rq_y + l + 0.61)
+    cq_box = (drops["VSS"], base, far, top)
+    for name, (x1, y1, x2, y2), count in (("RQ", rq_box, len(chain)), ("CQ", cq_box, len(capacitors))):
+        print(f"aaf_trim: {name}, {count} units in {x2 - x1:.1f} x {y2 - y1:.1f} um ({(x2 - x1) * (y2 - y1):.0f} um2)")
+    return bottom
+
+
 def draw_trim(drawing):
     d = drawing
     top = d.layout.create_cell("aaf_trim")
-    switches, units = read_schematic()
+    switches, capacitors, resistors, units = read_schematic()
     groups = plate_grid(units)
 
     # Set the buses under the ring, the short C3 buses nearest the array
@@ -961,7 +1130,6 @@ def draw_trim(drawing):
     rail_top = lowest - 4.0
     row_y = rail_top - len(TRIM_TRACKS) * RAIL_PITCH - 6.0
     row = SwitchRow(d, top, row_y, rail_top)
-    bottom = row_y - 3.0
 
     # Join VSS and OUT to their buses
     x = 1.0
@@ -970,34 +1138,27 @@ def draw_trim(drawing):
         row.riser(net, x, buses[net])
         x += TRIM_RISER + 1.5
 
-    members = {1: ["Xs1_{}n", "Xt1_{}", "Xs1_{}p"],
+    members = {"inverters": ["Xinv{}n", "Xdrv{}n", "Xinv{}p", "Xdrv{}p"],
+               1: ["Xs1_{}n", "Xt1_{}", "Xs1_{}p"],
                2: ["Xs2_{}n", "Xh2_{}n", "Xs2_{}p", "Xh2_{}p"],
                3: ["Xs3_{}n", "Xt3_{}", "Xs3_{}p"]}
-    for half, bits in enumerate(TRIM_HALVES):
-        if half:
+    for bit, order in TRIM_ORDER:
+        if bit == 0:
             middle = x
-        for bit in bits:
-            steps = ["input", "inverter", 1, 2, 3]
-            for step in reversed(steps) if half else steps:
-                if step == "input":
-                    # Bring the trim input to the lower edge
-                    trim = f"TRIM{bit}"
-                    d.box(top, "Metal2", x, bottom, x + TRIM_TAP, row_y)
-                    row.tap(trim, x, row_y)
-                    d.label(top, "Metal2", trim, x + TRIM_TAP / 2, bottom + 0.5)
-                    x += 2.0
-                elif step == "inverter":
-                    # Draw the bit's inverter
-                    x = row.cluster(x, [switches[f"Xinv{bit}n"], switches[f"Xinv{bit}p"]])
-                else:
-                    # Draw the group's riser and switches
-                    plate = f"c{step}_{bit}"
-                    row.riser(plate, x, buses[plate])
-                    x = row.cluster(x + TRIM_RISER + 1.5, [switches[name.format(bit)] for name in members[step]])
+        steps = ["inverters", 1, 2, 3]
+        for step in reversed(steps) if order == "reversed" else steps:
+            devices = [switches[name.format(bit)] for name in members[step]]
+            if step == "inverters":
+                # Draw the bit's input inverter and gate driver
+                x = row.cluster(x, devices)
+            else:
+                # Draw the group's riser and switches
+                plate = f"c{step}_{bit}"
+                row.riser(plate, x, buses[plate])
+                x = row.cluster(x + TRIM_RISER + 1.5, devices)
 
     row.tie_shield(x)
-    x += TRIM_RISER
-    row.draw_rails(0.0, x)
+    row_end = x + TRIM_RISER
 
     # Centre the unit array over the middle of the row
     x0 = middle - len(TRIM_FAMILIES) // 2 * UNIT_PITCH - UNIT_SIDE / 2
@@ -1017,15 +1178,22 @@ def draw_trim(drawing):
     for bus in buses.values():
         bus.draw(d, top)
 
-    # Label the rails at the left edge
-    for net in TRIM_GLOBAL_NETS:
+    # Draw the quiet supply under the row, clear of the pin lines
+    outer = UNIT_GAP + RING_WIDTH
+    left, right = x0 - outer, x0 + len(TRIM_FAMILIES) * UNIT_PITCH - UNIT_GAP + outer
+    blocked = [(min(xs) - CQ_CLEAR, min(xs) + TRIM_TAP + CQ_CLEAR) for xs in row.pins.values()]
+    bottom = draw_quiet_supply(d, top, row, resistors, capacitors, left, right, row_y - QUIET_BELOW_ROW, blocked)
+    row.draw_pins(bottom)
+    row.draw_rails(0.0, row_end)
+
+    # Label the ports at the left edge
+    for net in TRIM_PORTS:
         rail_bottom, rail_top = row.rails[net]
         d.label(top, "Metal3", net, 0.5, (rail_bottom + rail_top) / 2)
 
     # Block fill over the array and its buses
-    outer = UNIT_GAP + RING_WIDTH + 0.6
-    no_fill(d, top, x0 - outer, lowest, x0 + len(TRIM_FAMILIES) * UNIT_PITCH - UNIT_GAP + outer,
-            TRIM_ROWS * UNIT_PITCH - UNIT_GAP + outer)
+    no_fill(d, top, x0 - outer - 0.6, lowest, x0 + len(TRIM_FAMILIES) * UNIT_PITCH - UNIT_GAP + outer + 0.6,
+            TRIM_ROWS * UNIT_PITCH - UNIT_GAP + outer + 0.6)
     return top
 
 

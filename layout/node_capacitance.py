@@ -8,7 +8,8 @@ from collections import defaultdict
 from pathlib import Path
 
 NODES = ["N1", "N2", "N3"]
-COLUMNS = ["N1", "N2", "N3", "OUT", "IN", "VSS", "VDD", "TRIM", "other"]
+# TRIM lumps the four pins, gates the switches' gate drive (trimq and trimb) on VDDQ
+COLUMNS = ["N1", "N2", "N3", "OUT", "IN", "VSS", "VDD", "VDDQ", "TRIM", "gates", "other"]
 CODES = [0, 7, 15]
 
 
@@ -43,12 +44,13 @@ def read(path):
 
 def plate_switches(devices):
     """{plate: (bit, net while on, net while off)} from the NMOS of the trim bank's gates and ties"""
+    # The series NMOS gates are on trimq (high while the bit is on), the ties and shunts on trimb.
     ends = defaultdict(dict)
     for drain, gate, source, _ in devices:
-        found = re.fullmatch(r"(?i)(trimb?)(\d)", gate)
+        found = re.fullmatch(r"(?i)trim([qb])(\d)", gate)
         if not found:
             continue
-        state = "off" if found[1].lower() == "trimb" else "on"
+        state = "on" if found[1].lower() == "q" else "off"
         for plate, other in ((drain, source), (source, drain)):
             if re.fullmatch(r"c\d_\d", plate):
                 ends[plate][state] = (int(found[2]), other)
@@ -64,9 +66,14 @@ def net_at(net, code, switches):
     if net in switches:
         bit, on, off = switches[net]
         return on if code >> bit & 1 else off
-    if re.fullmatch(r"(?i)trimb?\d", net):
+    if re.fullmatch(r"(?i)trim\d", net):
         return "TRIM"
-    return net if net in COLUMNS else "other"
+    if re.fullmatch(r"(?i)trim[qb]\d", net):
+        return "gates"
+
+    # Magic keeps the ports' case and writes inner nets such as VDDQ in lower case.
+    column = net.upper()
+    return column if column in COLUMNS else "other"
 
 
 def node_table(capacitors, switches, code):

@@ -39,8 +39,10 @@ def test_plates_follow_the_code():
     assert rows[2, "N2"]["VSS"] == 18 and rows[2, "N2"]["N1"] == 4
     assert rows[3, "N2"]["N1"] == 20 and rows[3, "N1"]["N2"] == 20
 
-    # gate drive nets are lumped
-    assert rows[0, "N3"]["TRIM"] == 32
+    # pins, gate drive and VDDQ each have a column, whatever the case of the net's name
+    assert rows[0, "N3"]["TRIM"] == 64 and rows[0, "N3"]["gates"] == 32
+    assert rows[0, "N1"]["gates"] == 256 and rows[0, "N1"]["TRIM"] == 0
+    assert rows[0, "N2"]["VDDQ"] == 128 and rows[0, "N2"]["other"] == 0
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -58,9 +60,11 @@ def test_garbled_capacitor_fails(tmp_path, line):
     assert done.returncode != 0 and "can't read" in done.stderr
 
 
-def test_plate_without_its_tie_fails(tmp_path):
-    print("checking that a plate with a switch for one state only fails")
+@pytest.mark.parametrize("old, new", [("X1 c1_0 trimb0 VSS", "X1 c1_9 trimb0 VSS"),
+                                      ("X0 N1 trimq0 c1_0", "X0 N1 TRIM0 c1_0")])
+def test_plate_without_its_tie_fails(tmp_path, old, new):
+    print(f"checking that a plate with a switch for one state only fails ({new})")
     broken = tmp_path / "broken.spice"
-    broken.write_text(CASE.read_text().replace("X1 c1_0 trimb0 VSS", "X1 c1_9 trimb0 VSS"))
+    broken.write_text(CASE.read_text().replace(old, new))
     done = subprocess.run([sys.executable, str(SCRIPT), str(broken)], capture_output=True, text=True)
     assert done.returncode != 0 and "both states" in done.stderr
