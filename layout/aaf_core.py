@@ -768,17 +768,21 @@ TRIM_SPACING = 2.5
 # spacing of V2.b1 to V4.b1 for larger arrays.
 TRIM_RISER = 1.4
 
-# Quiet supply under the switch row: RQ in one row of rppd units at the left end, CQ in rows of
-# NMOS gates, each row on its own substrate tie strip with its gates joined by a Metal1 strap.
-# The units stand 1.4 um apart, which keeps 0.5 um between their SalBlock (Sal.b 0.42 um).
+# The quiet supply lies under the switch row. RQ is one row of rppd units at the left end, and CQ
+# is rows of NMOS gates beside it, each row on its own substrate tie strip with its gate bars
+# joined by a Metal1 strap. The RQ units stand 1.4 um apart, which leaves 0.5 um between their
+# SalBlock shapes (Sal.b 0.42 um).
 QUIET_PITCH = 1.4
 QUIET_DROP = 1.0
 CQ_SPACING = 2.5
-# substrate tie strip, its gap to the gates' active area, and the gap from a gate bar to the next strip
+
+# tie strip, its gap to the gates, gap from a gate bar to the next strip
 CQ_TIE, CQ_TIE_GAP, CQ_BAR_GAP = 1.0, 1.0, 0.6
-# free space kept around each pin and supply line that runs down through the CQ rows
+
+# clearance of the pin lines through the CQ rows
 CQ_CLEAR = 1.5
-# top of the CQ rows under the switch row, which keeps them clear of its n-wells and pin joins
+
+# CQ rows below the switch row, clear of its n-wells and pin joins
 QUIET_BELOW_ROW = 4.0
 
 
