@@ -784,6 +784,8 @@ CQ_CLEAR = 1.5
 
 # CQ rows below the switch row, clear of its n-wells and pin joins
 QUIET_BELOW_ROW = 4.0
+# VDDQ's clamp sits under RQ's supply end, its n-well this far below the substrate tie strip
+CLAMP_BELOW, CLAMP_OFFSET = 3.0, 3.0
 
 
 def read_schematic(path=TRIM_SCHEMATIC):
@@ -1030,7 +1032,7 @@ def free_places(left, right, width, spacing, blocked, count):
     return places
 
 
-def draw_quiet_supply(d, cell, row, resistors, capacitors, left, right, top, blocked):
+def draw_quiet_supply(d, cell, row, resistors, capacitors, clamp, left, right, top, blocked):
     """RQ from VDD at the left end and CQ in rows beside it, the highest gate strap at `top`.
 
     The CQ gates keep clear of the spans in `blocked`, and the VSS and VDDQ lines between RQ
@@ -1106,8 +1108,33 @@ def draw_quiet_supply(d, cell, row, resistors, capacitors, left, right, top, blo
     for net, x in drops.items():
         row.tap(net, x, base + 0.03, width=QUIET_DROP)
 
+    # Clamp VDDQ to VDD below RQ's supply end
+    # The PMOS's left strip and gate go to VDD, its right strip and n-well to VDDQ.
+    drain, gate, source, kind, clamp_w, clamp_l, clamp_fingers = clamp
+    if {drain, gate} != {"VDD"} or source != "VDDQ" or kind != "pmosHV":
+        raise RuntimeError("the clamp must be a PMOS from VDDQ to VDD with its gate on VDD")
+    riser_x = units.centre(0)
+    height = clamp_w / clamp_fingers
+    clamp_y = base - CLAMP_BELOW - 0.62 - height
+    mos = Mos(d, cell, kind, clamp_w, clamp_l, clamp_fingers, riser_x + CLAMP_OFFSET, clamp_y)
+    bar_left, bar_bottom, bar_right, bar_top = mos.gate_bar(top=False)
+    (vdd_left, vdd_right), (quiet_left, quiet_right) = mos.strips[0], mos.strips[-1]
+    d.box(cell, "Metal1", vdd_left, bar_bottom, bar_right, bar_top)
+    d.box(cell, "Metal1", vdd_left, bar_bottom, vdd_right, clamp_y + height / 2)
+    for index in (0, len(mos.strips) - 1):
+        mos.strip_via(index, clamp_y, clamp_y + height)
+    d.box(cell, "Metal2", riser_x - 0.4, clamp_y, (vdd_left + vdd_right) / 2 + 0.15, clamp_y + height)
+
+    # Tap the n-well and run VDDQ to its drop
+    tap_x = quiet_right + 1.5
+    d.place(cell, d.pcell("ntap1", w="1u", l="1u"), tap_x, clamp_y)
+    d.via(cell, "Metal1", "Metal2", tap_x + 0.35, clamp_y + 0.2, tap_x + 0.65, clamp_y + 0.8)
+    d.box(cell, "NWell", riser_x + CLAMP_OFFSET - 0.62, clamp_y - 0.62, tap_x + 1.62, clamp_y + height + 0.62)
+    d.box(cell, "Metal2", (quiet_left + quiet_right) / 2 - 0.15, clamp_y, drops["VDDQ"] + QUIET_DROP, clamp_y + 1.0)
+    d.box(cell, "Metal2", drops["VDDQ"], clamp_y, drops["VDDQ"] + QUIET_DROP, base + 0.53)
+
     # Bring VDD to the lower edge
-    bottom = base - 1.5
+    bottom = clamp_y - 0.62 - 1.5
     middle = units.riser(0, "bottom", bottom)
     d.label(cell, "Metal2", "VDD", middle, bottom + 0.5)
 
@@ -1186,7 +1213,8 @@ def draw_trim(drawing):
     outer = UNIT_GAP + RING_WIDTH
     left, right = x0 - outer, x0 + len(TRIM_FAMILIES) * UNIT_PITCH - UNIT_GAP + outer
     blocked = [(min(xs) - CQ_CLEAR, min(xs) + TRIM_TAP + CQ_CLEAR) for xs in row.pins.values()]
-    bottom = draw_quiet_supply(d, top, row, resistors, capacitors, left, right, row_y - QUIET_BELOW_ROW, blocked)
+    bottom = draw_quiet_supply(d, top, row, resistors, capacitors, switches["XDQ"], left, right, row_y - QUIET_BELOW_ROW,
+                               blocked)
     row.draw_pins(bottom)
     row.draw_rails(0.0, row_end)
 
