@@ -28,3 +28,13 @@ Vreference reference VSS {level}
 Rfeed reference VMID 10k
 Cquiet VMID VSS 100n
 .ends
+
+* Operating point of the trim bank's quiet supply
+* Newton and its fallbacks failed at single codes, corners and mismatch samples with VDDQ fed through
+* 2 MOhm, so the AC and noise benches hold VDDQ at the supply through 1 GH. The hold is a short at DC,
+* which leaves out the few mV that leakage drops across RQ, and above 20 Hz it loads VDDQ a thousand
+* times less than CQ does.
+.subckt quiet_hold VDDQ VSS level=3.3
+Vhold hold VSS {level}
+Lhold hold VDDQ 1e9
+.ends

@@ -39,6 +39,9 @@ Iprobe 0 OUT dc 0 ac {1-injection}
 .nodeset v(Xtrim.trimb0)={vdd*(1-(code-2*floor(code/2)))} v(Xtrim.trimb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
 + v(Xtrim.trimb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))} v(Xtrim.trimb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
 
+* trim bank's quiet supply held for the operating point
+Xquiet Xtrim.VDDQ 0 quiet_hold level={vdd}
+
 * ADC switch held closed
 Vclock CLK 0 {vdd}
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler

@@ -105,6 +105,9 @@ Xdivider OUT INN VMB 0 aaf_divider
 .nodeset v(Xtrim.trimb0)={vdd*(1-(code-2*floor(code/2)))} v(Xtrim.trimb1)={vdd*(1-(floor(code/2)-2*floor(code/4)))}
 + v(Xtrim.trimb2)={vdd*(1-(floor(code/4)-2*floor(code/8)))} v(Xtrim.trimb3)={vdd*(1-(floor(code/8)-2*floor(code/16)))}
 
+* trim bank's quiet supply held for the operating point
+Xquiet Xtrim.VDDQ 0 quiet_hold level={vdd}
+
 * the core's estimated wires between leaves
 Cwire_n1 N1 0 30f
 Cwire_n2 N2 0 30f

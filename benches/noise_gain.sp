@@ -21,6 +21,9 @@ Xtrim N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf_trim
 * start Newton near mid-rail, away from false solutions held up by junction breakdown
 .nodeset v(OUT)={vdd/2} v(VMB)={vdd/2} v(VBP)={vdd-1.1} v(N1)={vdd/2} v(N2)={vdd/2} v(N3)={vdd/2} v(INN)={vdd/2}
 
+* trim bank's quiet supply held for the operating point
+Xquiet Xtrim.VDDQ 0 quiet_hold level={vdd}
+
 * ADC switch held closed
 Vclock CLK 0 {vdd}
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler

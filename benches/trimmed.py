@@ -52,6 +52,9 @@ Xfilter IN OUT VMID TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf
 .nodeset v(Xfilter.Xcore.N1)={{supply/2}} v(Xfilter.Xcore.N2)={{supply/2}} v(Xfilter.Xcore.N3)={{supply/2}} v(Xfilter.Xcore.INN)={{supply/2}}
 
 
+* trim bank's quiet supply held for the operating point
+Xquiet Xfilter.Xcore.Xtrim.VDDQ 0 quiet_hold level={{supply}}
+
 * ADC switch held closed, as while it tracks
 Vclock CLK 0 {{supply}}
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
