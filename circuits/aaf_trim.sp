@@ -85,53 +85,59 @@ XRQ_77 rq_77 rq_78 VSS rppd w=0.5u l=48u b=0
 XRQ_78 rq_78 rq_79 VSS rppd w=0.5u l=48u b=0
 XRQ_79 rq_79 VDDQ VSS rppd w=0.5u l=48u b=0
 
-* quiet supply: CQ, 46 NMOS gates on VDDQ
-XCQ_0 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_1 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_2 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_3 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_4 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_5 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_6 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_7 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_8 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_9 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_10 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_11 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_12 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_13 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_14 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_15 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_16 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_17 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_18 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_19 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_20 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_21 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_22 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_23 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_24 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_25 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_26 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_27 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_28 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_29 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_30 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_31 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_32 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_33 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_34 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_35 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_36 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_37 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_38 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_39 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_40 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_41 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_42 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_43 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_44 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
-XCQ_45 VSS VDDQ VSS VSS sg13_hv_nmos w=20u l=20u ng=5 as=7.2p ad=7.2p ps=27.6u pd=27.6u
+* quiet supply: CQ, 52 NMOS gates on VDDQ
+XCQ_0 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_1 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_2 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_3 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_4 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_5 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_6 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_7 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_8 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_9 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_10 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_11 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_12 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_13 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_14 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_15 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_16 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_17 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_18 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_19 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_20 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_21 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_22 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_23 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_24 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_25 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_26 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_27 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_28 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_29 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_30 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_31 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_32 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_33 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_34 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_35 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_36 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_37 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_38 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_39 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_40 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_41 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_42 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_43 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_44 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_45 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_46 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_47 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_48 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_49 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_50 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
+XCQ_51 VSS VDDQ VSS VSS sg13_hv_nmos w=18u l=20u ng=1 as=10.8p ad=10.8p ps=37.2u pd=37.2u
 
 * quiet supply: clamp to VDD
 XDQ VDD VDD VDDQ VDDQ sg13_hv_pmos w=1u l=0.45u ng=1 as=0.6p ad=0.6p ps=3.2u pd=3.2u

@@ -20,8 +20,11 @@ BITS = 4
 # so RQ can be large, and CQ is gate oxide (4.4 fF/um2 in inversion) because MIM area is short.
 QUIET_UNIT = "w=0.5u l=48u"   # rppd, about 25 kOhm at tt
 QUIET_UNITS = 80              # RQ about 2.0 MOhm
-QUIET_CAP = 20.0              # sg13_hv_nmos 20/20, 1.76 pF at 3.3 V
-QUIET_CAPS = 46               # CQ about 81 pF
+# One finger a gate, because the extraction gives every finger its own transistor, and 230 fingers
+# had doubled the transistor count of the filter and the run time of every bench. 18 um keeps every
+# point of the diffusion within 20 um of its row's substrate tie (LU.b).
+QUIET_CAP_W, QUIET_CAP_L = 18.0, 20.0   # sg13_hv_nmos, 1.58 pF at 3.3 V
+QUIET_CAPS = 52                         # CQ about 82 pF
 # A PMOS from VDDQ to VDD with its gate on VDD conducts only once VDDQ lies a threshold above VDD, so
 # VDDQ follows VDD down when the supply falls. It also bounds VDDQ in Newton's iterations. Without it
 # the operating point failed at tt and -20 C at code 7, and at single codes of mismatch samples at
@@ -44,8 +47,8 @@ DIFFUSION = 0.6
 HEADER = "* {title}\n* Written by circuits/write_units.py; edit that script, not this file.\n"
 
 
-def mos(name, drain, gate, source, bulk, model, width, length=SWITCH_L):
-    fingers = max(1, round(width / 4.0))
+def mos(name, drain, gate, source, bulk, model, width, length=SWITCH_L, fingers=None):
+    fingers = fingers or max(1, round(width / 4.0))
     finger = width / fingers
     # fingers + 1 diffusion strips, shared between source and drain
     strips = (fingers + 1) / 2
@@ -93,7 +96,7 @@ def trim():
     lines += [f"XRQ_{index} {nodes[index]} {nodes[index + 1]} VSS rppd {QUIET_UNIT} b=0" for index in range(QUIET_UNITS)]
     lines.append("")
     lines.append(f"* quiet supply: CQ, {QUIET_CAPS} NMOS gates on VDDQ")
-    lines += [mos(f"CQ_{index}", "VSS", "VDDQ", "VSS", "VSS", "sg13_hv_nmos", QUIET_CAP, QUIET_CAP)
+    lines += [mos(f"CQ_{index}", "VSS", "VDDQ", "VSS", "VSS", "sg13_hv_nmos", QUIET_CAP_W, QUIET_CAP_L, fingers=1)
               for index in range(QUIET_CAPS)]
     lines.append("")
     lines.append("* quiet supply: clamp to VDD")
