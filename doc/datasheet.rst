@@ -442,10 +442,10 @@ The amplifier, divider, ladder and trim bank are drawn by one KLayout script fro
      - 461,293
      - 373,428, with its ring of 56 dummy units
    * - aaf_trim
-     - 295,398
+     - 340,460
      - 181,450, with its ring of dummy strips
    * - core
-     - 790,048
+     - 835,110
      - 570,503
 
 The core holds 3.3 times the kit's recommended MIM total per chip (rule MIM.gR, 174,800 um2), because the noise row can't be met with less capacitance. The chip's integrator must allow for 570,503 um2 of MIM in this IP alone.

@@ -67,11 +67,11 @@ Each block is one file in `circuits/`. The divider, ladder and trim bank are reg
 | aaf_buffer | IN OUT VBP VDD VSS | two-stage unity-gain buffer of VMID |
 | aaf_divider | OUT INN VMB VSS | RF 14 and RG 29 units of 690 Ohm |
 | aaf_ladder | IN N1 N2 N3 OUT VSS | R1 10, R2 and R3 18 units of 8.592 kOhm, fixed 96, 48 and 24 units of C1, C2, C3 |
-| aaf_trim | N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS | binary groups of switched units (the C2 units switched on their top plates, bottom plates on OUT), transmission gates, one inverter a bit |
+| aaf_trim | N1 N2 N3 OUT TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS | binary groups of switched units (the C2 units switched on their top plates, bottom plates on OUT), transmission gates, an input inverter and a gate driver a bit, all on its quiet supply VDDQ (RQ, CQ and a clamp to VDD) |
 | aaf_core | IN OUT VMB VBP TRIM0..3 VDD VSS | amplifier, divider, ladder and trim, with estimated wires between them |
 | aaf | IN OUT VMID TRIM0..3 VDD VSS | core, bias and buffer |
 
-The amplifier, divider, ladder and trim bank are drawn. Their areas from signoff's LVS check are 31,283 um2, 2,074 um2, 461,293 um2 and 295,398 um2. The bias and the buffer are not drawn.
+The amplifier, divider, ladder and trim bank are drawn. Their areas from signoff's LVS check are 31,283 um2, 2,074 um2, 461,293 um2 and 340,460 um2. The bias and the buffer are not drawn.
 
 Every current in the amplifier and the buffer is a copy of the bias unit, which the startup bench measured at 5.01 uA at tt, 3.88 uA at ss_cold and 6.64 uA at ff_hot. The output stages therefore run at 50 uA (amplifier) and 40 uA (buffer) at tt, and about 23 % less at ss_cold. The divider has a VSS port that the plan did not give it, because each rppd has a substrate terminal that must be tied.
 
@@ -97,21 +97,23 @@ The ladder's 168 fixed units stand in a 12 by 14 array with one node a column, i
 
 The trim bank's 105 units stand in 5 rows of 21 columns with one family a column (12 C1, 6 C2 and 3 C3 columns, mirrored, the C3 columns in the middle). Each bit's C1, C2 and C3 groups are point-symmetric about bit 0's C3 unit at the centre, dealt by radius in proportion to their sizes. A ring of 3 um MIM strips tied to VSS gives every unit the same neighbours. The C2 trim units keep their bottom plates on OUT at every code, and in the switch row N3's rail runs between two VSS rails.
 
+The bank's quiet supply lies under the switch row. RQ is one row of 80 rppd units (0.5 by 48 um) in the lower left corner, with VDD entering at its first unit only, and CQ is 52 single-finger NMOS gates (18 by 20 um) in rows beside it, each row on its own substrate tie strip. VDDQ's clamp PMOS sits under RQ's supply end in an n-well of its own on VDDQ. Each bit's input inverter and gate driver stand together in the switch row, every n-well of the row is tapped to VDDQ, and each TRIM pin runs on Metal2 from its input inverter straight down to the lower edge. The rails run, from the array down, plate, OUT, N2, N1, shield (VSS), N3, VSS, VDDQ, trimq and trimb, so VSS stands between the ladder nodes and the bank's own supply and gate drives. RQ takes 111.5 by 49.2 um and CQ 778.1 by 41.6 um, and the leaf is 912.4 by 373.2 um (`make layout`).
+
 Every unit drops a via onto a stripe of its own net, and a stripe rises from its bus under the array only to the highest unit of that net in its column. Each bus is only as long as its stripes and its riser need, so the N3 bus of the ladder runs from the end of R3 to the middle columns and stays clear of R1 and IN. Metal fill is blocked over both arrays with their buses and over the amplifier's input pair by the kit's NoMetFiller layer (160/0), which the kit's fillers honour, and Activ and GatPoly fill over the arrays by Activ.nofill and GatPoly.nofill. The per-metal no-fill layers (8/23 to 134/23) are not drawn, because Magic reads them as obstructions and its extraction then loses most of the coupling between the wires that they surround.
 
-The table gives the wiring capacitance of the ladder nodes from the extracted ladder and trim bank, with each switched plate on the node or the rail that its switches give it at the code. `make capacitance` extracts the two leaves and prints it (`layout/node_capacitance.py`). The units' own MIM capacitance and the switches' junctions are device capacitance and are not in it, nor are the estimated wires between the leaves. "First" is the first drawing, in which every column held all three nodes and the C2 trim units switched their bottom plates, and "now" is the present one. No wire of IN couples to N1, N2 or N3 in either drawing.
+The table gives the wiring capacitance of the ladder nodes from the extracted ladder and trim bank, with each switched plate on the node or the rail that its switches give it at the code. `make capacitance` extracts the two leaves and prints it (`layout/node_capacitance.py`). The units' own MIM capacitance and the switches' junctions are device capacitance and are not in it, nor are the estimated wires between the leaves. "First" is the first drawing, in which every column held all three nodes and the C2 trim units switched their bottom plates, and "now" is the present one, with the trim bank on VDDQ. No wire of IN, VDD or a TRIM pin couples to N1, N2 or N3 in either drawing. VDDQ couples 1 to 3 fF into each node and the gate drives trimq and trimb 7 to 20 fF, and both are quiet in band.
 
 | Wiring capacitance (fF) | code 0, first | code 0, now | code 7, first | code 7, now | code 15, first | code 15, now |
 |---|---|---|---|---|---|---|
-| N1 to N2 | 1181 | 301 | 1452 | 347 | 1736 | 531 |
-| N1 to N3 | 532 | 65 | 594 | 74 | 1062 | 97 |
-| N2 to N3 | 215 | 2 | 377 | 6 | 621 | 18 |
-| N1 to OUT | 49 | 32 | 68 | 143 | 99 | 54 |
-| N2 to OUT | 204 | 226 | 593 | 469 | 278 | 314 |
-| N3 to OUT | 19 | 3 | 27 | 6 | 34 | 6 |
-| N1 to VSS | 1058 | 877 | 1963 | 1556 | 1470 | 1440 |
-| N2 to VSS | 4067 | 253 | 2559 | 478 | 1025 | 523 |
-| N3 to VSS | 1061 | 270 | 1435 | 463 | 1193 | 424 |
+| N1 to N2 | 1181 | 300 | 1452 | 345 | 1736 | 527 |
+| N1 to N3 | 532 | 64 | 594 | 73 | 1062 | 94 |
+| N2 to N3 | 215 | 1 | 377 | 7 | 621 | 24 |
+| N1 to OUT | 49 | 31 | 68 | 140 | 99 | 51 |
+| N2 to OUT | 204 | 193 | 593 | 443 | 278 | 298 |
+| N3 to OUT | 19 | 2 | 27 | 5 | 34 | 7 |
+| N1 to VSS | 1058 | 803 | 1963 | 1503 | 1470 | 1421 |
+| N2 to VSS | 4067 | 250 | 2559 | 474 | 1025 | 511 |
+| N3 to VSS | 1061 | 257 | 1435 | 457 | 1193 | 426 |
 
 Most of what is left between N1 and N2 and between N1 and N3 is the sideways coupling between top plates in neighbouring columns. N2's capacitance to VSS now grows with the code, as the switched C2 plates' own wiring does, instead of falling from 4.1 pF to 1.0 pF.
 
@@ -123,7 +125,7 @@ LVS merges parallel units into one capacitor per pair of nets, so it can't see a
 
 The bench placement of `signoff/aaf_core.toml` runs this measurement on the ladder and the trim bank, and fails unless the groups have the unit counts of the extracted netlist. The row centroid_offset holds the figure at 0.5 um or less. A swap of two neighbouring ladder units of different groups moves the smaller group's centroid by 0.9 um (C2) or 1.8 um (C3). On the drawing above every group's centroid lies on its array's centre (0.000 um). No unit of either array is on the edge, because the ladder's 56 dummy units and the trim bank's 56 dummy strips form it. In the first drawing, which had no dummies in the trim bank, 40 of its 105 units lay on the edge, among them both C2 units of bit 0.
 
-Every leaf passes the kit's DRC with no error but MIM.gR, and LVS matches. `layout/rules.py` measures two of the kit's rules on the drawn leaves itself, as a check for these notes and not as a replacement for the DRC. On the present drawing the farthest N+ area outside an n-well lies 12.07 um from a substrate tie (trim bank) against 20 um (LU.b), and the smallest space beside a wide line is 0.97 um on Metal5 against 0.6 um.
+Every leaf passes the kit's DRC with no error but MIM.gR, and LVS matches. `layout/rules.py` measures two of the kit's rules on the drawn leaves itself, as a check for these notes and not as a replacement for the DRC. On the present drawing the farthest N+ area outside an n-well lies 19.0 um from a substrate tie (a CQ gate's diffusion in the trim bank) against 20 um (LU.b), and the smallest space beside a wide line is 0.97 um on Metal5 against 0.6 um.
 
 ## Model
 
