@@ -23,7 +23,9 @@ Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
 
 .nodeset v(OUT)={vdd/2} v(Xfilter.VMB)={vdd/2} v(Xfilter.VBP)={vdd-1.1}
 .save v(OUT)
-.tran 0.1u 600u 0 0.5u
+* Keep the largest step at 0.2 us. At 0.5 us the run on the extracted core with the trim bank on VDDQ
+* stopped on a timestep too small 30 us after the step.
+.tran 0.1u 600u 0 0.2u
 .control
 * the step is at 100 us; .control sees no .param
 run

@@ -19,9 +19,15 @@ Xfilter IN OUT VMID TRIM0 TRIM1 TRIM2 TRIM3 VDD 0 aaf
 Vclock CLK 0 {vdd}
 Xadc OUT HOLD CLK VDDCLK 0 adc_sampler
 
+* Hold the mid-rail feed, the ladder and VDDQ while Newton solves the operating point, as the thd
+* bench does. With nodesets alone the operating point failed on the extracted core at tt.
+.ic v(VMID)={vdd/2} v(IN)={vdd/2}
+.ic v(Xfilter.Xcore.N1)={vdd/2} v(Xfilter.Xcore.N2)={vdd/2} v(Xfilter.Xcore.N3)={vdd/2} v(Xfilter.Xcore.Xtrim.VDDQ)={vdd}
 .nodeset v(OUT)={vdd/2} v(Xfilter.VMB)={vdd/2} v(Xfilter.VBP)={vdd-1.1}
 .save v(OUT) v(Xfilter.VMB)
-.tran 0.1u {start+periods*1m+800u} 0 0.5u
+* Keep the largest step at 0.2 us. At 0.5 us the run on the extracted core stopped on a timestep too
+* small while OUT clipped.
+.tran 0.1u {start+periods*1m+800u} 0 0.2u
 .control
 * the burst runs from 100 us to 2.1 ms; .control sees no .param
 run
