@@ -320,7 +320,7 @@ The table gives the -3 dB frequency at each code, from the model bench's AC run 
 Power-up, code change and overload
 ----------------------------------
 
-These transients were run once on the schematic at tt, with the ADC switch held closed and the input at mid-rail from 1 kOhm, by ``make transients`` (benches power_up, code_step and overload of ``characterisation/characterisation.toml``). They are not part of CI. They were run on the first trim bank, whose off C2 units rested on N2, and were not rerun after the C2 units were turned round so that their off plates rest on OUT.
+These transients were run once at tt on the extracted core, with the trim bank on VDDQ, the bias and buffer from their schematics, the ADC switch held closed and the input at mid-rail from 1 kOhm, by ``make transients`` (benches power_up, code_step and overload of ``characterisation/characterisation.toml``). They are not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -328,15 +328,15 @@ These transients were run once on the schematic at tt, with the ADC switch held 
    * - Event
      - Result
    * - Supply ramp from 0 V to 3.3 V in 20 us, code 7, VMID ready
-     - VBP within 10 mV of its final value when the ramp ends; OUT within 10 mV after 215 us and within 1 mV after 294 us
+     - VBP within 10 mV of its final value when the ramp ends; OUT within 10 mV after 214 us and within 1 mV after 293 us
    * - Bias start-up from a 2 us or a 1000 us ramp, every corner
      - bias current at least 3.88 uA 50 us after the ramp (startup bench, schematic)
    * - Trim code step from 0 to 15, all pins within 20 ns
-     - OUT dips by 1269 mV and overshoots by 142 mV, then settles to 10 mV in 256 us and to 1 mV in 355 us
+     - OUT dips by 1265 mV and overshoots by 138 mV, then settles to 10 mV in 255 us and to 1 mV in 354 us
    * - Burst of two 1 kHz periods at 1.5 V peak into IN, code 7
-     - OUT clips from 0.026 V to 3.100 V, VMB sags by 432 mV and rises by 196 mV, and OUT recovers to 10 mV in 148 us and to 1 mV in 238 us after the burst
+     - OUT clips from 0.026 V to 3.101 V, VMB sags by 432 mV and rises by 196 mV, and OUT recovers to 10 mV in 145 us and to 1 mV in 236 us after the burst
    * - The same burst at 0.3 V peak
-     - recovery to 10 mV in 45 us and to 1 mV in 169 us
+     - recovery to 10 mV in 45 us and to 1 mV in 168 us
 
 On a code step the off units' plates, which rest near VSS (C1 and C3) or OUT (C2), share their charge with N1, N2 and N3 when their switches close, so change the code only while the ADC's samples are discarded. During an overload VMB sags because the buffer's 40 uA class-A source is outrun by the divider's current, which adds about 80 us to the recovery.
 
@@ -493,7 +493,8 @@ What was not run or not met
 - The noise stretch bound (14 uVrms) is missed: 17.2 uVrms at ss_cold and 85 C, 16.4 at tt and 85 C. It would need about 1.5 times the ladder capacitance, which is not planned.
 - MIM.gR stands open, as given above.
 - The bias and the buffer are not drawn, so their rows and their share of every filter row come from their schematics.
-- The transients of the power-up, code change and overload were run on the schematic at tt only, with the first trim bank.
+- The transients of the power-up, code change and overload were run at tt only, on the extracted core. The droop of VDDQ on a code change was not measured.
 - The model's long records (``make records``) were made on the first drawing and not rerun.
-- The folded noise is an estimate from .noise, and the ADC's own kT/C noise is not included in any figure.
+- The folded noise is an estimate from .noise, read at HOLD up to 100 MHz without the ADC switch's own devices. The ADC's own kT/C noise is stated apart and is not included in the folded figure.
+- The model's sampled noise is held against the transistors' OUT folded to 10 MHz, the band its step carries, not against the figure at HOLD.
 - No mismatch run was made on the model, on the transients or on the supply current.
