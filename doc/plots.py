@@ -32,6 +32,7 @@ AUDIO_BAND = (20, 20e3)
 HARMONICS = range(2, 11)
 REJECTION_LIMIT = (1e3, 55)
 REJECTION_STRETCH = (100e3, 30)
+REJECTION_BAND = (20, 20e3)
 CODES = range(16)
 
 SIZE = (6.5, 4)
@@ -259,7 +260,10 @@ def rejection(runs, out):
     for (hz, db), style, label in ((REJECTION_LIMIT, "black", "limit, 55 dB at 1 kHz"),
                                    (REJECTION_STRETCH, "0.5", "stretch bound, 30 dB at 100 kHz")):
         axes.plot(hz, db, linestyle="none", marker="^", markersize=8, color=style, label=label)
-    axes.set_xlim(100, 1e6)
+    # mark the band goal
+    axes.plot(REJECTION_BAND, [REJECTION_LIMIT[1]] * 2, color="black", linestyle="--", linewidth=1.0,
+              label="goal, 55 dB from 20 Hz to 20 kHz")
+    axes.set_xlim(REJECTION_BAND[0], 1e6)
     axes.set_ylim(0, 10 * math.ceil(axes.get_ylim()[1] / 10))
     axes.legend(loc="lower left", fontsize="small")
     save(figure, out / "rejection.png")

@@ -28,33 +28,36 @@ Every figure below comes from `signoff run signoff/aaf.toml` and `signoff run si
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| -3 dB frequency after trim (Hz) | 7680 to 8320 | 8106 (code 6) | 8127 (code 1) | 8002 (code 13) | extracted |
-| -3 dB frequency after trim at -20 C and 85 C (Hz) | 7680 to 8320 | 8163, 8019 | 8127, 7985 | 8144, 8002 | extracted |
-| -3 dB frequency after trim, 16 mismatch samples (Hz) | 7680 to 8320 | 8076 to 8112 (code 6) | | | extracted |
-| -3 dB frequency at code 7 (Hz) | reported | 7839 | 6546 | 9535 | extracted |
-| Largest deviation from a Butterworth of its own corner, 10 Hz to 40 kHz (dB) | goal 0.2 | 0.052 | 0.111 | 0.116 | extracted |
+| -3 dB frequency after trim (Hz) | 7680 to 8320 | 8116 (code 6) | 8132 (code 1) | 8018 (code 13) | extracted |
+| -3 dB frequency after trim at -20 C and 85 C (Hz) | 7680 to 8320 | 8173, 8028 | 8132, 7989 | 8163, 8018 | extracted |
+| -3 dB frequency after trim, 16 mismatch samples (Hz) | 7680 to 8320 | 8086 to 8122 (code 6) | | | extracted |
+| -3 dB frequency at code 7 (Hz) | reported | 7849 | 6553 | 9549 | extracted |
+| Largest deviation from a Butterworth of its own corner, 10 Hz to 40 kHz (dB) | goal 0.2 | 0.062 | 0.115 | 0.088 | extracted |
 | Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms) | 20 (stretch 14) | 13.7 / 15.0 / 16.4 | 14.4 / 15.7 / 17.2 | 13.0 / 14.2 / 15.6 | extracted, .noise |
-| Folded noise estimate in the 64 kS/s samples, at 27 C (uVrms) | none | 26.9 | 26.9 | 27.1 | extracted, estimate from .noise |
-| THD at 1 kHz and 1.2 Vpp out, worst code (dBc) | -70 | -84.4 | -76.0 | -90.6 | extracted |
-| THD of the held samples, worst code (dBc) | reported | -79.2 | -74.9 | -87.0 | extracted |
-| Rejection from VDD at 1 kHz (dB) | 55 | 69.0 | 75.4 | 64.9 | extracted |
-| Rejection from VDD at 1 kHz, 16 mismatch samples (dB) | 55 | 69.00 to 69.05 | | | extracted |
-| Rejection from VDD at 100 kHz (dB) | stretch 30 | 64.1 | 70.3 | 59.9 | extracted |
-| Amplifier loop phase margin, worst of OUT at VMID and VMID plus and minus 0.6 V, codes 0 and 15 (deg) | 50 | 72.9, 71.8 | 72.7, 71.6 | 71.7, 70.5 | extracted |
-| Amplifier gain-bandwidth in the filter, OUT at VMID and at VMID + 0.6 V (MHz) | 1 to 2 (plan) | 1.24, 1.15 | 1.06, 0.96 | 1.45, 1.37 | extracted |
+| Folded noise in the 64 kS/s samples at HOLD to 100 MHz, without the ADC switch, at 27 C (uVrms) | none | 28.4 | 27.1 | 29.6 | extracted, estimate from .noise |
+| THD at 1 kHz and 1.2 Vpp out, worst code (dBc) | -70 | -93.1 | -86.9 (code 15) | -93.3 | extracted |
+| THD of the held samples, worst code (dBc) | reported | -79.4 | -77.6 | -87.5 | extracted |
+| Rejection from VDD at 1 kHz (dB) | 55 | 81.8 | 85.2 | 78.2 | extracted |
+| Rejection from VDD at 1 kHz, 16 mismatch samples (dB) | 55 | 81.72 to 81.86 | | | extracted |
+| Rejection from VDD at 100 kHz (dB) | stretch 30 | 79.6 | 78.2 | 80.5 | extracted |
+| Worst rejection from VDD, 20 Hz to 20 kHz (dB), and where it falls | goal 55 | 79.2 (4.6 kHz) | 81.3 (7.3 kHz) | 75.3 (4.3 kHz) | extracted |
+| Amplifier loop phase margin, worst of OUT at VMID and VMID plus and minus 0.6 V, codes 0 and 15 (deg) | 50 | 73.0, 71.8 | 72.8, 71.7 | 71.8, 70.5 | extracted |
+| Amplifier gain-bandwidth in the filter, OUT at VMID and at VMID + 0.6 V (MHz) | 1 to 2 (plan) | 1.24, 1.15 | 1.06, 0.97 | 1.45, 1.37 | extracted |
 | Buffer loop phase margin, worst of its load idle, sourcing and sinking 20 uA (deg) | 50 | 77.8 | 74.9 | 78.1 | schematic |
 | Bias current 50 us after a 2 us or 1000 us ramp (uA) | 1 | 5.01 | 3.88 | 6.64 | schematic |
 | Supply current (uA) | 200 | 131.6 | | | extracted |
 | Alias rejection, 40 kHz against 1 kHz in the samples, code 7 (dB) | 35 | 42.5 | 47.3 | 37.3 | extracted |
-| Core loop phase margin on the core's own configuration, codes 0 and 15 (deg) | 50 | 72.9, 71.8 | 72.7, 71.6 | 71.7, 70.5 | extracted (layout) |
+| Core loop phase margin on the core's own configuration, codes 0 and 15 (deg) | 50 | 73.0, 71.8 | 72.8, 71.7 | 71.8, 70.5 | extracted (layout) |
 | Largest centroid offset of a capacitor group from its array's centre (um) | 0.5 (project) | 0.000 | | | layout |
-| Model against transistors, worst -3 dB error over the 16 codes (%) | 3 | 0.039 | 0.033 | 0.062 | model and extracted |
-| Model's sampled noise, 0.5 s, against the folded estimate at the corner's temperature (uVrms) | goal 10 % | 26.97, 26.90 | 24.82, 24.71 | 29.69, 29.66 | model and extracted |
-| Model's rejection error at 1 kHz and 100 kHz, larger of the two (dB) | goal 1 dB | 0.012 | 0.012 | 0.012 | model and extracted |
+| Model against transistors, worst -3 dB error over the 16 codes (%) | 3 | 0.063 | 0.071 | 0.064 | model and extracted |
+| Model's sampled noise, 0.5 s, against the transistors' OUT folded to 10 MHz at the corner's temperature (uVrms) | goal 10 % | 26.96, 26.94 | 24.82, 24.72 | 29.70, 29.71 | model and extracted |
+| Model's rejection error at 1 kHz and 100 kHz, larger of the two (dB) | goal 1 dB | 0.007 | 0.014 | 0.007 | model and extracted |
 
-The folded noise is an estimate from .noise of OUT up to 10 MHz, with every frequency folded onto its alias at 64 kS/s. ngspice has no periodic noise analysis and its devices are silent in transient. The figure has no limit in the specification, and you should budget for it at the chip level. The trim search took four AC runs at every corner. The placement figure is geometry, so its bench reads the same layout at every corner.
+The folded noise is an estimate from .noise read at HOLD, the ADC's 4 pF with its switch closed, up to 100 MHz, with every frequency folded onto its alias at 64 kS/s and the ADC switch's own devices left out. ngspice has no periodic noise analysis and its devices are silent in transient. The figure has no limit in the specification, and you should budget for it at the chip level beside the ADC's own kT/C noise (datasheet, section Noise in the samples). The model is held against the transistors' OUT folded to 10 MHz, the band that its step carries. The trim search took four AC runs at every corner. The placement figure is geometry, so its bench reads the same layout at every corner.
 
-The first drawing of the core spent the trim's headroom in its wiring: code 7 read 7428 Hz at tt, the search chose code 0 at ss_cold, and the response left the Butterworth shape by up to 0.76 dB. In the present drawing every stripe runs over its own node's units only, the switched C2 trim plates are the top plates, and the trim array has a ring of dummies (section Layout). The ladder's rppd unit was then shortened from 33.5 um to 33.17 um, which puts code 7 2.0 % under 8 kHz at tt, so the search chooses codes 1 to 13 at every corner and keeps a code spare at each end. At 85 C the trimmed corner falls to 7985 Hz at ss_cold, against 7742 Hz in the first drawing. The noise at ss_cold and 85 C rose from 16.75 uVrms to 17.22 uVrms, and the rejection at ff_hot fell from 67.9 dB to 64.9 dB at 1 kHz, still 9.9 dB inside the limit. Neither change was traced to its cause by a separate run. The first drawing's response fell early between 12 kHz and 20 kHz, which passed less noise. The amplifier's gain-bandwidth lies under the plan's 1 MHz only with OUT at the high end at ss_cold (0.96 MHz), which moves f3db by about 0.2 %. The crossings of the supply, temperature and process ranges were run on the schematic before the core was drawn and again on the redrawn, extracted core, with 16 mismatch samples at ss_hot_low and ff_slow_passives (`make crossings`, results in `doc/crossings.rst`). Every block met its rows there.
+The trim bank runs from its own quiet supply VDDQ, filtered from VDD by RQ and CQ with its pole near 1 kHz, and the TRIM pins drive only input inverters on VDDQ. On the bank before this one the worst rejection fell to 48.0 dB at 8 kHz at ff_hot, through the pins and the switches' n-wells. It now reads 75.3 dB there at its worst (4.3 kHz), and the pins no longer reach the ladder nodes (datasheet, section Curves). The series switches shrank to 0.25 um a C3 unit, which moved THD at ss_cold and code 15 from -76.0 dBc to -86.9 dBc (failure notes, THD at code 15 from the series gates).
+
+The first drawing of the core spent the trim's headroom in its wiring: code 7 read 7428 Hz at tt, the search chose code 0 at ss_cold, and the response left the Butterworth shape by up to 0.76 dB. In the present drawing every stripe runs over its own node's units only, the switched C2 trim plates are the top plates, and the trim array has a ring of dummies (section Layout). The ladder's rppd unit was then shortened from 33.5 um to 33.17 um, which puts code 7 2.0 % under 8 kHz at tt, so the search chooses codes 1 to 13 at every corner and keeps a code spare at each end. At 85 C the trimmed corner falls to 7989 Hz at ss_cold, against 7742 Hz in the first drawing. The noise at ss_cold and 85 C rose from 16.75 uVrms to 17.22 uVrms in the second drawing, which was not traced to its cause by a separate run. The first drawing's response fell early between 12 kHz and 20 kHz, which passed less noise. The amplifier's gain-bandwidth lies under the plan's 1 MHz only with OUT at the high end at ss_cold (0.97 MHz), which moves f3db by about 0.2 %. The crossings of the supply, temperature and process ranges were run on the schematic before the core was drawn and again on the redrawn, extracted core before the trim bank moved to VDDQ, with 16 mismatch samples at ss_hot_low and ff_slow_passives (`make crossings`, results in `doc/crossings.rst`). Every block met its rows there. They were not rerun with the present trim bank.
 
 ## Blocks
 
@@ -162,6 +165,8 @@ You need ngspice 45, Verilator 5, KLayout with its Python module (`$PYTHON_EXE` 
 | `make figures` | redraws the datasheet's plots from the last `signoff run signoff/aaf.toml` |
 | `make plot` | redraws `doc/layout.png` |
 
-`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone, with a read-only copy of `../shared` beside it and an empty HOME, took 26 min 6 s on 8 cores, with 140 CPU minutes of user time (GNU time on `.ci/run`). The filter's rows took 1126 s and its two planted faults 392 s, with the core's configuration running beside them (rows 101 s, faults 8 s). Over the filter's rows the 48 THD transients took 63 CPU minutes (91 s the longest), the 25 trim runs 19 minutes, the three model benches 17 minutes (372 s the longest), the 19 rejection runs 8 minutes and the three function runs 7 minutes. The THD bench holds the ADC switch closed while the filter settles and starts the clock eight periods before its record, which cut a run from 155 s (tt, code 15, single-bench run before the change) to at most 91 s in the CI run. The filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off. The run before the redraw took 27 min 28 s on 8 cores (160 CPU minutes) and 86 min 34 s pinned to two cores. The present one was not run on two cores.
+`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone, with `../shared` beside it and an empty HOME, took 18 min 53 s on 8 cores, with 105 CPU minutes of user time (GNU time on `.ci/run`). The filter's rows took 823 s and its two planted faults 256 s, with the core's configuration running beside them (rows 68 s, faults 13 s). Summed over their run folders, the 48 THD transients took 49.6 minutes (72 s the longest), the 25 trim runs 13.0, the three model benches 11.0 (250 s the longest), the three function runs 7.1, the 19 rejection runs 5.0 and the nine noise runs 4.2. The filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off.
+
+The THD bench now starts from the operating point, with VMID, IN, N1 to N3 and VDDQ held by .ic while Newton solves it, records from 0.625 ms instead of 1 ms, starts the ADC clock two periods before the record instead of eight, and steps at most 1 us instead of 0.4 us. On the schematic these cut the nine runs at codes 0, 7 and 15 of the three corners from 352 s to 244 s of CPU (30 s, 23 s, 29 s and 35 s in that order, single-bench runs), and every figure stayed within 0.19 dB (worst -85.63 dBc at ss_cold and code 15 against -85.58 dBc). `tests/test_floor.py` still holds with its bars unchanged: the bench's floor around an ideal filter reads -144.0 dBc (-150.2 dBc before) and the held samples -79.1 dBc (-79.0 dBc). On the extracted core the saving was first eaten by the trim bank's new CQ, whose five-finger gates the extraction kept as 230 transistors. With single-finger gates (52 transistors) a THD run at tt and code 15 fell from 97 s to 66 s (single-bench runs, extracted), and the 48 transients from 63 CPU minutes in the run before this bank to 49.6 minutes. The run before this bank took 26 min 6 s and 140 CPU minutes. This one was not run on two cores.
 
 Whatever is not met or not built yet stands in `signoff/pending`, which CI prints. The datasheet is `doc/datasheet.rst`, and the port report from the discrete design of the reference is `doc/port_report.rst`. The design review's findings and their results are kept in `doc/design_review.rst`, the crossings in `doc/crossings.rst`, and the design failures met on the way in `doc/failures.rst`.
