@@ -56,7 +56,7 @@ Every figure below was simulated at three corners: tt (typical devices, 3.3 V, 2
 Performance
 -----------
 
-The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff/aaf_core.toml`` run by CI on a clean clone (signoff 1.6c, ngspice 45). The source column says which view made each figure. "Extracted" means the amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), with the bias and the buffer from their schematics. "Model" means the real-number model, with its parameters from block simulations of the extracted leaves at the same corner. Mismatch figures are 16 fixed-seed samples at tt. The run is the clean-clone run that the README reports, on the redrawn core.
+The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff/aaf_core.toml`` run by CI on a clean clone (signoff 1.6c, ngspice 45). The source column says which view made each figure. "Extracted" means the amplifier, divider, ladder and trim bank were simulated from their extracted layouts (capacitance extraction), with the bias and the buffer from their schematics. "Model" means the real-number model, with its parameters from block simulations of the extracted leaves at the same corner. Mismatch figures are 16 fixed-seed samples at tt. The run is the clean-clone run that the README reports, on the redrawn core with the trim bank on VDDQ.
 
 .. list-table::
    :header-rows: 1
@@ -69,33 +69,33 @@ The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff
      - Source
    * - -3 dB frequency after trim (Hz)
      - 7680 to 8320
-     - 8106 (code 6)
-     - 8127 (code 1)
-     - 8002 (code 13)
+     - 8116 (code 6)
+     - 8132 (code 1)
+     - 8018 (code 13)
      - extracted, trim bench
    * - -3 dB frequency after trim at -20 C and 85 C (Hz)
      - 7680 to 8320
-     - 8163, 8019
-     - 8127, 7985
-     - 8144, 8002
+     - 8173, 8028
+     - 8132, 7989
+     - 8163, 8018
      - extracted, trim bench
    * - -3 dB frequency after trim, mismatch (Hz)
      - 7680 to 8320
-     - 8076 to 8112
+     - 8086 to 8122 (code 6)
      -
      -
      - extracted, trim bench
    * - -3 dB frequency at code 7, untrimmed (Hz)
      - reported
-     - 7839
-     - 6546
-     - 9535
+     - 7849
+     - 6553
+     - 9549
      - extracted, trim bench
    * - Largest deviation from a Butterworth of its own corner, 10 Hz to 40 kHz (dB)
      - goal 0.2
-     - 0.052
-     - 0.111
-     - 0.116
+     - 0.062
+     - 0.115
+     - 0.088
      - extracted, trim bench
    * - Input-referred noise, 20 Hz to 20 kHz, at -20 / 27 / 85 C (uVrms)
      - 20 (stretch 14)
@@ -103,52 +103,58 @@ The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff
      - 14.4 / 15.7 / 17.2
      - 13.0 / 14.2 / 15.6
      - extracted, noise bench (.noise)
-   * - Folded noise estimate in the 64 kS/s samples, 27 C (uVrms)
+   * - Folded noise in the 64 kS/s samples at HOLD to 100 MHz, without the ADC switch, 27 C (uVrms)
      - none
-     - 26.9
-     - 26.9
+     - 28.4
      - 27.1
+     - 29.6
      - extracted, noise bench (estimate from .noise)
    * - THD at 1 kHz, 1.2 Vpp out, worst of 16 codes (dBc)
      - -70
-     - -84.4
-     - -76.0
-     - -90.6
+     - -93.1
+     - -86.9
+     - -93.3
      - extracted, thd bench
    * - THD of the held samples, worst code (dBc)
      - reported
-     - -79.2
-     - -74.9
-     - -87.0
+     - -79.4
+     - -77.6
+     - -87.5
      - extracted, thd bench
    * - Rejection from VDD at 1 kHz (dB)
      - 55
-     - 69.0
-     - 75.4
-     - 64.9
+     - 81.8
+     - 85.2
+     - 78.2
      - extracted, psrr bench
    * - Rejection from VDD at 1 kHz, mismatch (dB)
      - 55
-     - 69.00 to 69.05
+     - 81.72 to 81.86
      -
      -
      - extracted, psrr bench
    * - Rejection from VDD at 100 kHz (dB)
      - stretch 30
-     - 64.1
-     - 70.3
-     - 59.9
+     - 79.6
+     - 78.2
+     - 80.5
+     - extracted, psrr bench
+   * - Worst rejection from VDD, 20 Hz to 20 kHz, and where it falls (dB)
+     - goal 55
+     - 79.2 (4.6 kHz)
+     - 81.3 (7.3 kHz)
+     - 75.3 (4.3 kHz)
      - extracted, psrr bench
    * - Amplifier loop phase margin at codes 0 and 15, worst of OUT at VMID and VMID plus and minus 0.6 V (deg)
      - 50
-     - 72.9, 71.8
-     - 72.7, 71.6
-     - 71.7, 70.5
+     - 73.0, 71.8
+     - 72.8, 71.7
+     - 71.8, 70.5
      - extracted, loop bench
    * - Amplifier unity-gain frequency in the filter, OUT at VMID and at VMID + 0.6 V (MHz)
      - none
      - 1.24, 1.15
-     - 1.06, 0.96
+     - 1.06, 0.97
      - 1.45, 1.37
      - extracted, loop bench
    * - Buffer loop phase margin, worst of its load idle, sourcing and sinking 20 uA (deg)
@@ -177,27 +183,27 @@ The figures come from ``signoff run signoff/aaf.toml`` and ``signoff run signoff
      - extracted, function bench
    * - Model against transistors, worst -3 dB error over 16 codes (%)
      - 3
-     - 0.039
-     - 0.033
-     - 0.062
+     - 0.063
+     - 0.071
+     - 0.064
      - model and extracted, model bench
    * - Model and transistors at the searched code (Hz)
      - none
-     - 8105 and 8106
-     - 8125 and 8127
-     - 8002 and 8002
+     - 8118 and 8116
+     - 8130 and 8133
+     - 8023 and 8018
      - model and extracted, model bench
-   * - Model's sampled noise against the folded estimate, at the corner's temperature (uVrms)
+   * - Model's sampled noise against the transistors' OUT folded to 10 MHz, at the corner's temperature (uVrms)
      - goal 10 %
-     - 26.97 and 26.90
-     - 24.82 and 24.71
-     - 29.69 and 29.66
+     - 26.96 and 26.94
+     - 24.82 and 24.72
+     - 29.70 and 29.71
      - model and extracted, model bench
    * - Model's supply rejection error at 1 kHz and 100 kHz, larger of the two (dB)
      - goal 1 dB
-     - 0.012
-     - 0.012
-     - 0.012
+     - 0.007
+     - 0.014
+     - 0.007
      - model and extracted, model bench
 
 The unity-gain frequency is read from the amplifier's own gain inside the filter loop. The model's one-pole amplifier is fitted at 0.1 Hz and 10 kHz instead (A0 89.6 dB and 1.47 MHz at tt), which sets the corner where it matters. The buffer and the bias have no layout, so their rows come from their schematics.
@@ -223,7 +229,7 @@ Curves
 
 .. figure:: rejection.png
 
-   Rejection from VDD to OUT with the mid-rail reference held quiet, extracted, psrr bench. Near 8 kHz the rejection dips to 52.0 dB at tt, 58.2 dB at ss_cold and 48.0 dB at ff_hot. A split by source on the first drawing of the core, at tt, put most of it on the trim bank's own supply (its inverters, the PMOS switch gates and their n-wells) and on the TRIM pins, which couple into N1 to N3. It has not been split again on this drawing. The specification sets its limit at 1 kHz only, and the in-band dip stays open.
+   Rejection from VDD to OUT with the mid-rail reference held quiet, extracted, psrr bench. Its worst from 20 Hz to 20 kHz is 79.2 dB at tt (4.6 kHz), 81.3 dB at ss_cold (7.3 kHz) and 75.3 dB at ff_hot (4.3 kHz). A split by source on the extracted core, each part's VDD rippled alone in a copy of the psrr bench's deck at the searched code, puts what is left on the trim bank's own supply. Below and near RQ and CQ's 1 kHz pole VDDQ still carries part of the ripple into the switches' n-wells and gates: alone it gives 75.0 dB at its worst and 76.5 dB at 8 kHz at ff_hot (code 13), and 78.9 dB and 80.2 dB at tt (code 6). The amplifier, bias and buffer together give 79.8 dB at 8 kHz at ff_hot and 81.3 dB at tt, and the TRIM pins 126.7 dB and 147.4 dB, because they now drive only input inverters on VDDQ. On the bank before this one, whose pins drove the series switch gates and whose n-wells sat on VDD, the rejection fell to 48.0 dB at 8 kHz at ff_hot.
 
 The plots are drawn by ``doc/plots.py`` (``make figures``) from the run folders that ``signoff run signoff/aaf.toml`` leaves in ``build/signoff/aaf/spec``.
 
@@ -253,69 +259,69 @@ The table gives the -3 dB frequency at each code, from the model bench's AC run 
      - ss_cold (Hz)
      - ff_hot (Hz)
    * - 0
-     - 10150
-     - 8473
-     - 12351
+     - 10156
+     - 8478
+     - 12359
    * - 1
-     - 9734
-     - 8127
-     - 11843
+     - 9741
+     - 8133
+     - 11852
    * - 2
-     - 9358
-     - 7812
-     - 11382
+     - 9365
+     - 7818
+     - 11392
    * - 3
-     - 9001
-     - 7516
-     - 10949
+     - 9010
+     - 7522
+     - 10961
    * - 4
-     - 8689
-     - 7255
-     - 10570
+     - 8698
+     - 7262
+     - 10582
    * - 5
-     - 8384
-     - 7000
-     - 10197
+     - 8392
+     - 7006
+     - 10210
    * - 6
-     - 8106
-     - 6769
-     - 9860
+     - 8116
+     - 6776
+     - 9874
    * - 7
-     - 7839
-     - 6546
-     - 9535
+     - 7849
+     - 6553
+     - 9549
    * - 8
-     - 7604
-     - 6348
-     - 9248
+     - 7615
+     - 6356
+     - 9264
    * - 9
-     - 7372
-     - 6155
-     - 8968
+     - 7383
+     - 6163
+     - 8983
    * - 10
-     - 7153
-     - 5972
-     - 8700
+     - 7164
+     - 5980
+     - 8717
    * - 11
-     - 6948
-     - 5801
-     - 8450
+     - 6960
+     - 5809
+     - 8467
    * - 12
-     - 6761
-     - 5645
-     - 8224
+     - 6773
+     - 5653
+     - 8241
    * - 13
-     - 6578
-     - 5493
-     - 8002
+     - 6590
+     - 5501
+     - 8018
    * - 14
-     - 6406
-     - 5348
-     - 7793
+     - 6418
+     - 5357
+     - 7810
    * - 15
-     - 6241
-     - 5211
-     - 7593
+     - 6253
+     - 5220
+     - 7610
 
 Power-up, code change and overload
 ----------------------------------
@@ -415,7 +421,7 @@ The sources of the folded power at HOLD up to 100 MHz are listed below, from the
      - under 0.1
      - 0
 
-The real-number model samples OUT, and it was compared only with the former estimate (26.97 against 26.9 uVrms, extracted, model bench at tt). The folded row of the Performance table also holds the former estimate from the extracted run. The sampled bench was run at tt and 27 C only.
+The real-number model samples OUT at a 0.061 us step, which carries noise up to 8 MHz and leaves out the ADC switch, so the model bench holds it against the transistors' OUT folded to 10 MHz (26.96 against 26.94 uVrms at tt, extracted, model bench in the clean-clone run). The Performance table's folded row is the noise bench's figure at HOLD from the same run (28.4 uVrms at tt, extracted). The sampled bench and the shares above were run on the schematic at tt and 27 C only.
 
 Layout and MIM area
 -------------------
