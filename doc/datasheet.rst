@@ -229,7 +229,7 @@ Curves
 
 .. figure:: rejection.png
 
-   Rejection from VDD to OUT with the mid-rail reference held quiet, extracted, psrr bench. Its worst from 20 Hz to 20 kHz is 79.2 dB at tt (4.6 kHz), 81.3 dB at ss_cold (7.3 kHz) and 75.3 dB at ff_hot (4.3 kHz). A split by source on the extracted core, each part's VDD rippled alone in a copy of the psrr bench's deck at the searched code, puts what is left on the trim bank's own supply. Below and near RQ and CQ's 1 kHz pole VDDQ still carries part of the ripple into the switches' n-wells and gates: alone it gives 75.0 dB at its worst and 76.5 dB at 8 kHz at ff_hot (code 13), and 78.9 dB and 80.2 dB at tt (code 6). The amplifier, bias and buffer together give 79.8 dB at 8 kHz at ff_hot and 81.3 dB at tt, and the TRIM pins 126.7 dB and 147.4 dB, because they now drive only input inverters on VDDQ. On the bank before this one, whose pins drove the series switch gates and whose n-wells sat on VDD, the rejection fell to 48.0 dB at 8 kHz at ff_hot.
+   Rejection from VDD to OUT with the mid-rail reference held quiet, extracted, psrr bench. Its worst from 20 Hz to 20 kHz is 79.2 dB at tt (4.6 kHz), 81.3 dB at ss_cold (7.3 kHz) and 75.3 dB at ff_hot (4.3 kHz). A split by source on the extracted core, each part's VDD rippled alone in a copy of the psrr bench's deck at the searched code, puts what is left on the trim bank's own supply. Below and near RQ and CQ's 1 kHz pole VDDQ still carries part of the ripple into the switches' n-wells and gates: alone it gives 75.0 dB at its worst and 76.5 dB at 8 kHz at ff_hot (code 13), and 78.9 dB and 80.2 dB at tt (code 6). The amplifier, bias and buffer together give 79.8 dB at 8 kHz at ff_hot and 81.3 dB at tt, and the TRIM pins 126.7 dB and 147.4 dB, because they now drive only input inverters on VDDQ. On the bank before this one, whose pins drove the series switch gates and whose n-wells sat on VDD, the rejection fell to 48.0 dB at 8 kHz at ff_hot. The bank draws only leakage from VDDQ: 1.4 nA at ff_hot, which drops about 2.5 mV across RQ (1.8 MOhm with bcs resistors), from an operating point of the extracted core with VDDQ held at VDD and the simulator's 1 TOhm shunts included.
 
 The plots are drawn by ``doc/plots.py`` (``make figures``) from the run folders that ``signoff run signoff/aaf.toml`` leaves in ``build/signoff/aaf/spec``.
 

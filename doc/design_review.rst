@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. A third review read the sections Layout and Model of the plan before the core was drawn and added cases L1 to L3, of which L3 belongs to the drawn core and L1 and L2 to the model. A fourth review read the first drawn core, its extraction and the first model once they had landed, and added cases D1 to D8 and M1 to M5. A fifth review read the revised plan and added P1 to P4. Cases D1 to D6, P2 and P3 belong to the second drawing of the core and are in the table below; the others belong to later work. The table keeps each finding with the run or test that covers it and its result. The results of R1 to S2 are from the schematic before the core was drawn, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run. The results of D1 to D6, P2 and P3 are from the redrawn core, from single-bench runs of `signoff sim signoff/aaf.toml BENCH --corner CORNER` at each corner, `make crossings` and `make capacitance`. The results of R3 and L3 are from the drawn core, in the clean-clone run of `.ci/run` that the README reports, which also gives every row again on the extracted leaves.
+The plan was reviewed before any circuit was designed by readers who had only the requirements and the plan. They worked concrete cases through it by hand and recomputed its budgets. A second review read the plan and the specification again and added case S1. A third review read the sections Layout and Model of the plan before the core was drawn and added cases L1 to L3, of which L3 belongs to the drawn core and L1 and L2 to the model. A fourth review read the first drawn core, its extraction and the first model once they had landed, and added cases D1 to D8 and M1 to M5. A fifth review read the revised plan and added P1 to P4. Cases D1 to D6, P2 and P3 belong to the second drawing of the core. A sixth review read the redrawn core and added cases E1 to E9, and a seventh read the plan for power-down and the finished tile and added G1 to G5. Cases E1, E2, E9, D7, D8 and P1 belong to the trim bank on its quiet supply. The table below holds these, and the others belong to later work. The table keeps each finding with the run or test that covers it and its result. The results of R1 to S2 are from the schematic before the core was drawn, from `signoff run signoff/aaf.toml` or `signoff sim signoff/aaf.toml BENCH --corner CORNER` unless the row names another run. The results of D1 to D6, P2 and P3 are from the redrawn core, from single-bench runs of `signoff sim signoff/aaf.toml BENCH --corner CORNER` at each corner, `make crossings` and `make capacitance`. The results of R3 and L3 are from the drawn core, in the clean-clone run of `.ci/run` that the README reports, which also gives every row again on the extracted leaves. The results of E1, E2, E9, D7, D8 and P1 name their runs, and the clean-clone run among them is the one that the README reports, on the trim bank on VDDQ.
 
 .. list-table::
    :header-rows: 1
@@ -133,6 +133,42 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - The ladder's rppd unit is 33.17 um long instead of 33.5 um (8.592 kOhm), with the 24 fixed units kept, which puts code 7 2.0 % below 8 kHz at tt.
      - the trim search at every corner and crossing; f3db and f3db_temperature
      - The search chose codes 1 to 13 at every corner, crossing and mismatch sample, so codes 0 and 15 stay spare. Code 7 reads 7839 Hz at tt.
+   * - E1
+     - VDD reached N1 to N3 through the TRIM pins on the series NMOS gate channels and through the series PMOS n-wells. On the redrawn core at ff_hot and code 13 the rejection read 64.9 dB at 1 kHz and 48.0 dB at 8 kHz.
+     - high
+     - The bank runs from its own quiet supply VDDQ inside aaf_trim: RQ (80 rppd units, 2.0 MOhm at tt) from VDD, CQ (52 NMOS gates, about 82 pF) to VSS, pole near 1 kHz, and a PMOS clamp to VDD. Each TRIM pin drives only an input inverter on VDDQ, a second inverter drives the series NMOS gates, and every n-well of the bank is on VDDQ. The series switches shrank to 0.25 um a C3 unit (E9).
+     - psrr_band_db at every corner, held by a goal of 55 dB; the split by source on the new bank
+     - Worst rejection from 20 Hz to 20 kHz 79.2, 81.3 and 75.3 dB at tt, ss_cold and ff_hot (4.6, 7.3 and 4.3 kHz), and 78.2 dB at 1 kHz at ff_hot (clean-clone CI run, extracted). At ff_hot the bank draws 1.4 nA from VDDQ (operating point with VDDQ held, extracted, the simulator's 1 TOhm shunts included), which drops about 2.5 mV across RQ.
+   * - E2
+     - The datasheet put the in-band dip on the inverters and the PMOS gates, and S1 concluded that the pins move the figure by under 1 dB. Both were wrong on the redrawn core.
+     - medium
+     - Both passages rewritten from a split run on the new bank, and S1's result labelled as the first bank's.
+     - a copy of the psrr bench's deck with the VDD of the trim bank, of the TRIM pins and of the amplifier, bias and buffer taken apart, each rippled alone at the searched code, on the extracted core of the clean-clone run
+     - ff_hot, code 13: all together 78.2 dB at 1 kHz and 77.3 dB at 8 kHz; the bank's VDD alone 78.6 and 76.5 dB (75.0 dB at its worst, 5.5 kHz); amplifier, bias and buffer 100.1 and 79.8 dB; TRIM pins 129.0 and 126.7 dB. tt, code 6: all 81.8 and 80.6 dB, bank 82.3 and 80.2 dB, amplifier, bias and buffer 101.8 and 81.3 dB, pins 167.4 and 147.4 dB. On the schematic at ff_hot (code 14) the bank alone gave 79.7 and 77.9 dB.
+   * - E9
+     - THD at ss_cold and code 15 fell from -79.8 dBc (first drawing) to -76.0 dBc on the redrawn core, and to -73.57 dBc on its schematic.
+     - medium
+     - The loss was split on the schematic, one change at a time in a copy of the thd bench's netlist (failure notes, THD at code 15 from the series gates). The junctions of the C2 series gates, their channel resistance and the off shunt gates each moved it by 0.02 dB or less, while the series switches' own gate-to-channel charge set it. The switches are now 0.25 um a C3 unit for both kinds, from 1 um NMOS and 2 um PMOS.
+     - the THD row at every code and corner
+     - Worst -93.1, -86.9 and -93.3 dBc at tt, ss_cold and ff_hot, the worst at ss_cold and code 15 (clean-clone CI run, extracted); -85.6 dBc there on the schematic.
+   * - D7
+     - Rejection at 8 kHz was 52.7 dB at tt (code 5) and 51.5 to 53.3 dB at the other corners on the first drawing, and the datasheet put the dip on the noise gain.
+     - medium
+     - The trim bank's supply and pins are filtered on chip (E1). The psrr bench prints the worst rejection from 20 Hz to 20 kHz and where it falls, held by a goal of the project's own.
+     - psrr_band_db at every corner, its stretch row psrr_band and its goal of 55 dB
+     - 79.2, 81.3 and 75.3 dB (clean-clone CI run, extracted), against 52.0, 58.2 and 48.0 dB at 8 kHz on the redrawn core before.
+   * - D8
+     - About 22 uV of the filter's own noise folds into the samples, against 14.6 uV in band, and the estimate stopped at 10 MHz of OUT.
+     - medium
+     - No remedy (P1). The folded estimate is checked once to 1 GHz where the ADC samples, and the noise bench folds HOLD up to 100 MHz without the ADC switch's own devices, because OUT's density levels off near 6 nV/rtHz and a fold of OUT grows with its limit. The datasheet names the sources and states the switch's kT/C apart.
+     - folded_uvrms of the noise bench at every corner; the sampled bench of the characterisation configuration (`make sampled`)
+     - Schematic, tt, 27 C (sampled bench): a 10 MHz limit missed 16.9 % of the filter's folded power, 100 MHz misses 1.8 %, and OUT folded to 10 MHz fell 14.6 % short. The ADC switch's own devices give 13.4 uVrms. Largest shares: ADC switch 17.3 %, amplifier nulling resistor 14.7 %, input pair 13.6 %, R3 13.4 %, output stage 11.7 %, bias 8.5 %. Folded at HOLD 28.4, 27.1 and 29.6 uVrms at tt, ss_cold and ff_hot (clean-clone CI run, extracted).
+   * - P1
+     - A capacitor across RF large enough for the folded noise bends the shape past the 0.2 dB goal and costs up to 1.9 times MIM.gR, and a lower gain-bandwidth alone would need about 0.3 MHz.
+     - high
+     - None. The gain-bandwidth stays at 1 to 2 MHz, and the datasheet gives the folded figure with its sources (D8).
+     - folded_uvrms; the check of D8
+     - Gain-bandwidth in the filter 1.24, 1.06 and 1.45 MHz at tt, ss_cold and ff_hot (0.97 MHz at ss_cold with OUT at VMID + 0.6 V), and the shape within 0.115 dB (clean-clone CI run, extracted). The folded figure stands with no limit.
 
 The review also checked the design values, the ladder noise, the trim range, the input headroom, the THD settling time, the supply path through the trim bank, overload recovery and the function row at ff_hot with code 7. The simulations agree on the ladder noise (13.6 uVrms from R1 to R3 at tt against 13.7 planned) and on the trim range (codes 1 and 13 at the extreme corners). The settling time did not hold (S2). The function row at ff_hot gave 37.3 dB against 35 dB, a thin margin as the review expected. Overload recovery is given below.
 

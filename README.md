@@ -159,7 +159,8 @@ You need ngspice 45, Verilator 5, KLayout with its Python module (`$PYTHON_EXE` 
 | `make capacitance` | extracts the ladder and the trim bank and prints the wiring capacitance of N1, N2 and N3 at codes 0, 7 and 15, outside CI |
 | `make netlists` | rewrites the divider, ladder and trim netlists from their generator |
 | `make crossings` | runs the block benches at the crossings of the ranges, outside CI |
-| `make transients` | runs the power-up, the trim code step and the overload burst at the typical corner, outside CI |
+| `make transients` | runs the power-up, the trim code step and the overload burst at the typical corner on the extracted core, outside CI |
+| `make sampled` | reads the folded noise where the ADC samples, to 1 GHz and by source, on the extracted core at the typical corner, outside CI |
 | `make records` | runs the model bench at every corner, then the long records on the real-number model into `build/records`, outside CI |
 | `make port` | compares the tapered ladder with an untapered one on schematic .noise, outside CI |
 | `make figures` | redraws the datasheet's plots from the last `signoff run signoff/aaf.toml` |
