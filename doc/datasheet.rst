@@ -351,7 +351,7 @@ Noise in the samples
 
 The noise row of the specification integrates .noise of OUT from 20 Hz to 20 kHz and divides it by the passband gain (14.9 uVrms on the schematic at tt and 27 C, noise bench). The ADC samples at 64 kS/s, so broadband noise above 32 kHz also folds into the band. ngspice has no periodic noise analysis and its devices are silent in transient, so the folded noise is estimated from .noise. Every frequency of the spectrum is moved onto its alias at 64 kS/s, and what lands between 20 Hz and 20 kHz is kept and referred to the input by the passband gain.
 
-The estimate is read at HOLD, the ADC's 4 pF with its switch closed, because that is where the ADC samples. The density at OUT levels off near 6 nV/rtHz (6.2 at 30 MHz and 6.0 at 100 MHz, sampled bench), and only the switch and the 4 pF bring it down, so a fold of OUT grows with its upper limit while a fold of HOLD converges. The noise bench folds HOLD up to 100 MHz and leaves out the ADC switch's own devices. Its folded figure is therefore the filter's noise in the samples without the ADC's kT/C noise, 29.3 uVrms on the schematic at tt and 27 C. The 100 MHz limit misses 1.8 % of the filter's folded power up to 1 GHz. A limit of 10 MHz would miss 16.9 % of it up to 100 MHz, and the former estimate, OUT folded to 10 MHz, falls 14.6 % short in power.
+The estimate is read at HOLD, the ADC's 4 pF with its switch closed, because that is where the ADC samples. The density at OUT levels off near 6 nV/rtHz on the schematic (6.2 at 30 MHz and 6.0 at 100 MHz, sampled bench; 5.1 and 2.5 on the extracted core), and only the switch and the 4 pF bring it down, so a fold of OUT grows with its upper limit while a fold of HOLD converges. The noise bench folds HOLD up to 100 MHz and leaves out the ADC switch's own devices. Its folded figure is therefore the filter's noise in the samples without the ADC's kT/C noise, 29.3 uVrms on the schematic at tt and 27 C. The 100 MHz limit misses 1.8 % of the filter's folded power up to 1 GHz. A limit of 10 MHz would miss 16.9 % of it up to 100 MHz, and the former estimate, OUT folded to 10 MHz, falls 14.6 % short in power.
 
 The figures below come from the sampled bench (``signoff sim characterisation/characterisation.toml sampled --corner tt``), on the schematic at tt and 27 C with the searched code 7. They are input-referred.
 
@@ -421,7 +421,7 @@ The sources of the folded power at HOLD up to 100 MHz are listed below, from the
      - under 0.1
      - 0
 
-The real-number model samples OUT at a 0.061 us step, which carries noise up to 8 MHz and leaves out the ADC switch, so the model bench holds it against the transistors' OUT folded to 10 MHz (26.96 against 26.94 uVrms at tt, extracted, model bench in the clean-clone run). The Performance table's folded row is the noise bench's figure at HOLD from the same run (28.4 uVrms at tt, extracted). The sampled bench and the shares above were run on the schematic at tt and 27 C only.
+The real-number model samples OUT at a 0.061 us step, which carries noise up to 8 MHz and leaves out the ADC switch, so the model bench holds it against the transistors' OUT folded to 10 MHz (26.96 against 26.94 uVrms at tt, extracted, model bench in the clean-clone run). The Performance table's folded row is the noise bench's figure at HOLD from the same run (28.4 uVrms at tt, extracted). The sampled bench and the shares above were run on the schematic at tt and 27 C. Run again on the extracted core (``make sampled``, tt, 27 C, code 6), the 10 MHz limit misses 12.3 % and the 100 MHz limit 0.15 % of the filter's folded power, OUT folded to 10 MHz falls 10.0 % short, and the filter's figure is 28.4 uVrms. The ADC switch's own devices give 13.7 uVrms there (18.8 % of the power), and the largest of the filter's shares are R3 (14.1 %), the input pair (13.9 %), the nulling resistor (13.1 %), the output stage (9.7 %) and the bias (8.5 %). No other corner was run.
 
 Layout and MIM area
 -------------------

@@ -162,7 +162,7 @@ The plan was reviewed before any circuit was designed by readers who had only th
      - medium
      - No remedy (P1). The folded estimate is checked once to 1 GHz where the ADC samples, and the noise bench folds HOLD up to 100 MHz without the ADC switch's own devices, because OUT's density levels off near 6 nV/rtHz and a fold of OUT grows with its limit. The datasheet names the sources and states the switch's kT/C apart.
      - folded_uvrms of the noise bench at every corner; the sampled bench of the characterisation configuration (`make sampled`)
-     - Schematic, tt, 27 C (sampled bench): a 10 MHz limit missed 16.9 % of the filter's folded power, 100 MHz misses 1.8 %, and OUT folded to 10 MHz fell 14.6 % short. The ADC switch's own devices give 13.4 uVrms. Largest shares: ADC switch 17.3 %, amplifier nulling resistor 14.7 %, input pair 13.6 %, R3 13.4 %, output stage 11.7 %, bias 8.5 %. Folded at HOLD 28.4, 27.1 and 29.6 uVrms at tt, ss_cold and ff_hot (clean-clone CI run, extracted).
+     - Schematic, tt, 27 C (sampled bench): a 10 MHz limit missed 16.9 % of the filter's folded power, 100 MHz misses 1.8 %, and OUT folded to 10 MHz fell 14.6 % short. The ADC switch's own devices give 13.4 uVrms. Largest shares: ADC switch 17.3 %, amplifier nulling resistor 14.7 %, input pair 13.6 %, R3 13.4 %, output stage 11.7 %, bias 8.5 %. Extracted, tt (`make sampled`): 12.3 % and 0.15 % missed at 10 MHz and 100 MHz, ADC switch 13.7 uVrms. Folded at HOLD 28.4, 27.1 and 29.6 uVrms at tt, ss_cold and ff_hot (clean-clone CI run, extracted).
    * - P1
      - A capacitor across RF large enough for the folded noise bends the shape past the 0.2 dB goal and costs up to 1.9 times MIM.gR, and a lower gain-bandwidth alone would need about 0.3 MHz.
      - high
