@@ -39,6 +39,12 @@ Operating points of the trim bank's codes
 Operating points with the quiet supply
    Once the trim bank ran from VDDQ, Newton, both kinds of stepping and ngspice's transient fallback failed far more often: four of 16 mismatch samples of the psrr bench at ff_hot (codes 11 and 13), the noise bench at tt and -20 C, and the core_loop bench on the extracted core at tt (codes 0 and 15), where NaN spread from the kit's rppd models through the whole circuit. Which points failed moved with every change tried. Nodesets on VDDQ, on the gate drives and on every node of RQ, fewer and longer RQ units, an ideal RQ and long-channel inverters each cleared some points and failed others, one or two of 48 operating points (8 mismatch samples at ff_hot, 6 codes each). Replacing RQ by 20 kOhm, or moving the gate drivers' PMOS to VDD, converged, which points at VDDQ's 2 MOhm feed. A PMOS clamp from VDDQ to VDD and 1 TOhm shunts on every node (a simulator option) cleared the 48 points and all 16 codes at tt and -20 C on the schematic, but the extracted core still failed at tt. The AC and noise benches now hold VDDQ at the supply through a 1 GH inductor, a short at DC and open in band, and every operating point of the extracted core converged with it. The THD bench holds VDDQ with .ic for its operating point instead. The trim search's benches also set ngspice's transient fallback to 20 ms before the search, long enough to charge the mid-rail feed and VDDQ. Whether ngspice keeps that setting through the search's resets was not established, and a split deck that set it without a reset lost gmin and source stepping, so a search step whose gain at 100 Hz lies under -6 dB stops the run as a false operating point. One step whose AC run had failed outright had passed its cut-off on from the previous code, and the benches now fail on that as well.
 
+Transients on the extracted core with the quiet supply
+   The code step and the overload burst of ``make transients`` stopped on a timestep too small on the extracted core with the trim bank on VDDQ, 30 us after the code step and while OUT clipped, and the overload's operating point failed with nodesets alone. Both benches now step at most 0.2 us instead of 0.5 us, and the overload bench holds VMID, IN, N1 to N3 and VDDQ by .ic while Newton solves its operating point, as the thd bench does.
+
+CQ's fingers in the extraction
+   CQ was first drawn as 46 gates of five fingers, and the extraction keeps every finger as a transistor of its own, so the trim bank brought 230 transistors into every simulation of the filter. A THD run at tt and code 15 took 97 s, and CI came to 151 CPU minutes. CQ is now 52 single-finger gates of 18 by 20 um, which keeps every point of their diffusion within 20 um of a substrate tie (LU.b). The same run takes 66 s, and CI 105 CPU minutes.
+
 THD run at ss_cold and code 14
    With the bench switch held closed while the filter settles, no clock edge forces short steps during power-up. At a largest step of 0.5 us the run at ss_cold and code 14 stopped at 91 us on a timestep too small at VMID. The largest step is now 0.4 us. All 48 runs finish, and the run that stopped reads -76.61 dBc at 0.4 us, as it does at 0.2 us.
 

@@ -134,7 +134,7 @@ Every leaf passes the kit's DRC with no error but MIM.gR, and LVS matches. `layo
 
 `model/aaf_model.sv` is a real-number model of the section in SystemVerilog, run in Verilator. It steps the node equations (R1 to R3 with the source, the capacitances of N1, N2 and N3 to VSS, to OUT and to each other at the code, RF and RG, and a one-pole amplifier) by the trapezoidal rule at 0.244 us, 64 steps a sample, and samples OUT at 64 kS/s. Every resistor's 4kT/R, the amplifier's and the buffer's input noise (white and 1/f), and the amplifier's output noise inside its loop are drawn from seeded generators. A supply term is fitted to the transistors' rejection at 1 kHz and 100 kHz. `model/aaf_model.py` builds and runs it and reads its records.
 
-The model bench (`benches/model_bench.py`, bench model of `signoff/aaf.toml`) takes every parameter from block runs of the extracted leaves at the corner, runs the transistors' AC at every code, and prints the worst -3 dB error for the row model_f3db. It fails when half the step moves the corner by more than 0.1 %. It also prints the error of the model's sampled noise against the folded estimate from the transistors' .noise, and of its supply rejection, held by the goals of 10 % and 1 dB.
+The model bench (`benches/model_bench.py`, bench model of `signoff/aaf.toml`) takes every parameter from block runs of the extracted leaves at the corner, runs the transistors' AC at every code, and prints the worst -3 dB error for the row model_f3db. It fails when half the step moves the corner by more than 0.1 %. It also prints the error of the model's sampled noise against the transistors' .noise of OUT folded to 10 MHz, the band that the model's step carries, and of its supply rejection, held by the goals of 10 % and 1 dB.
 
 ## Planted faults
 
