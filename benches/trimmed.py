@@ -18,8 +18,8 @@ SEARCH_TEMP, SEARCH_SUPPLY = 27, 3.3
 TARGET_HZ = 8000
 NOMINAL_CODE = 7
 BAND = (20, 20e3)
-# Fold the noise at HOLD, where the ADC's switch and 4 pF limit its bandwidth. OUT's own density
-# stays near 6 nV/rtHz from 30 MHz to 300 MHz, so a fold of OUT grows with every decade added.
+# Fold the noise at HOLD, where the ADC's switch and 4 pF limit its bandwidth. On the schematic OUT's
+# own density stays near 6 nV/rtHz from 30 MHz to 300 MHz, so a fold of OUT grows with every decade added.
 FOLD_TOP = 100e6
 OUT_TOP = 10e6
 CHECK_TOP = 1e9
@@ -122,11 +122,6 @@ end
 echo "chosen code $&chosen after $&runs runs"
 """
 
-# Should Newton and both kinds of stepping fail, settle the circuit in a transient of 20 ms, which charges
-# the 100 nF mid-rail feed and the trim bank's quiet supply (RQ CQ about 0.16 ms). ngspice's default
-# transient start is far shorter and left both near zero.
-FALLBACK = "optran 0 0 0 10u 20m 0"
-
 # The filter's passband gain is +3.4 dB; a false operating point read -38 dB to -76 dB
 LOWEST_GAIN_DB = -6
 
@@ -226,7 +221,7 @@ def deck(mode, corner_supply, corner_temp):
              f".include {environment_of('SIGNOFF_NETLIST')}",
              f".include {ROOT / 'circuits' / 'aaf.sp'}",
              CIRCUIT.format(nominal=NOMINAL_CODE, supply=SEARCH_SUPPLY, temp=SEARCH_TEMP),
-             ".control", FALLBACK, SEARCH.format(target=TARGET_HZ)]
+             ".control", SEARCH.format(target=TARGET_HZ)]
     ripple = 1 if mode == "psrr" else 0
     lines.append(CORNER.format(code="$&chosen", supply=corner_supply, ripple=ripple, temp=corner_temp))
     if mode == "trim":
@@ -657,7 +652,7 @@ def main():
     folder = Path(environment_of("SIGNOFF_DIR"))
     supply, temp = float(environment_of("SIGNOFF_VDD")), float(environment_of("SIGNOFF_TEMP"))
 
-    log = simulate(deck(mode, supply, temp), folder, mode, transient_op=True)
+    log = simulate(deck(mode, supply, temp), folder, mode)
     code, steps = search_result(log)
     for step, f3 in steps:
         print(f"search: code {step} gives {f3:.1f} Hz at {SEARCH_TEMP} C and {SEARCH_SUPPLY} V", file=sys.stderr)

@@ -37,7 +37,7 @@ Operating points of the trim bank's codes
    The same inverters made Newton fail at single codes elsewhere: code 9 in the model bench's admittance runs, and code 13 at ss_cold in its filter runs under the planted C2 fault, where even the transient fallback stopped and the fault went uncaught. The model bench's filter deck now carries nodesets on the bit inverters from the code, and its code sweep resets the circuit at each code, so that the nodesets follow it. The same nodesets in the trim search's own benches made Newton fail at code 11 at ff_hot instead, where the transient fallback then left the mid-rail feed uncharged, so those benches go without them. Which code fails moves with every change to the circuit, so each of these benches either checks its operating point against mid-rail (model bench, loop bench) or fails on a transient operating point (trim, noise and psrr benches).
 
 Operating points with the quiet supply
-   Once the trim bank ran from VDDQ, Newton, both kinds of stepping and ngspice's transient fallback failed far more often: four of 16 mismatch samples of the psrr bench at ff_hot (codes 11 and 13), the noise bench at tt and -20 C, and the core_loop bench on the extracted core at tt (codes 0 and 15), where NaN spread from the kit's rppd models through the whole circuit. Which points failed moved with every change tried. Nodesets on VDDQ, on the gate drives and on every node of RQ, fewer and longer RQ units, an ideal RQ and long-channel inverters each cleared some points and failed others, one or two of 48 operating points (8 mismatch samples at ff_hot, 6 codes each). Replacing RQ by 20 kOhm, or moving the gate drivers' PMOS to VDD, converged, which points at VDDQ's 2 MOhm feed. A PMOS clamp from VDDQ to VDD and 1 TOhm shunts on every node (a simulator option) cleared the 48 points and all 16 codes at tt and -20 C on the schematic, but the extracted core still failed at tt. The AC and noise benches now hold VDDQ at the supply through a 1 GH inductor, a short at DC and open in band, and every operating point of the extracted core converged with it. The THD bench holds VDDQ with .ic for its operating point instead. The trim search's benches also set ngspice's transient fallback to 20 ms before the search, long enough to charge the mid-rail feed and VDDQ. Whether ngspice keeps that setting through the search's resets was not established, and a split deck that set it without a reset lost gmin and source stepping, so a search step whose gain at 100 Hz lies under -6 dB stops the run as a false operating point. One step whose AC run had failed outright had passed its cut-off on from the previous code, and the benches now fail on that as well.
+   Once the trim bank ran from VDDQ, Newton, both kinds of stepping and ngspice's transient fallback failed far more often: four of 16 mismatch samples of the psrr bench at ff_hot (codes 11 and 13), the noise bench at tt and -20 C, and the core_loop bench on the extracted core at tt (codes 0 and 15), where NaN spread from the kit's rppd models through the whole circuit. Which points failed moved with every change tried. Nodesets on VDDQ, on the gate drives and on every node of RQ, fewer and longer RQ units, an ideal RQ and long-channel inverters each cleared some points and failed others, one or two of 48 operating points (8 mismatch samples at ff_hot, 6 codes each). Replacing RQ by 20 kOhm, or moving the gate drivers' PMOS to VDD, converged, which points at VDDQ's 2 MOhm feed. A PMOS clamp from VDDQ to VDD and 1 TOhm shunts on every node (a simulator option) cleared the 48 points and all 16 codes at tt and -20 C on the schematic, but the extracted core still failed at tt. The AC and noise benches now hold VDDQ at the supply through a 1 GH inductor, a short at DC and open in band, and every operating point of the extracted core converged with it. The THD bench holds VDDQ with .ic for its operating point instead. The trim search's benches still fail on a transient operating point, and a search step whose gain at 100 Hz lies under -6 dB now stops the run as a false operating point. A 20 ms transient fallback set by ngspice's optran command was tried there and dropped: a deck that set it with no reset after it lost gmin and source stepping, and with the hold no run of the clean-clone CI fell back at all. One step whose AC run had failed outright had passed its cut-off on from the previous code, and the benches now fail on that as well.
 
 Transients on the extracted core with the quiet supply
    The code step and the overload burst of ``make transients`` stopped on a timestep too small on the extracted core with the trim bank on VDDQ, 30 us after the code step and while OUT clipped, and the overload's operating point failed with nodesets alone. Both benches now step at most 0.2 us instead of 0.5 us, and the overload bench holds VMID, IN, N1 to N3 and VDDQ by .ic while Newton solves its operating point, as the thd bench does.
