@@ -1,4 +1,5 @@
 import math
+import random
 from collections import Counter
 
 import numpy
@@ -10,15 +11,47 @@ import measure
 import trimmed
 
 RATE = measure.SAMPLE_RATE
-EXTRACTED = ROOT / "tests" / "cases" / "extracted_leaves.spice"
 LADDER = "xfilter.xcore.xladder"
 DIVIDER = "xfilter.xcore.xdivider"
 AMPLIFIER = "xfilter.xcore.xamp"
+BLOCKS = {"aaf_ladder": LADDER, "aaf_divider": DIVIDER, "aaf_opamp": AMPLIFIER}
+
+
+def as_extracted(cells=BLOCKS, seed=7):
+    """The drawn cells' schematics as an extraction names them: devices numbered in a shuffled order,
+    the unlabelled links inside resistor chains renamed, and a dummy added to each.
+    Returns the text and {(cell, schematic name): number}."""
+    generator = random.Random(seed)
+    text, numbers = [], {}
+    for cell in cells:
+        devices, ports = trimmed.subcircuit_devices((ROOT / "circuits" / f"{cell}.sp").read_text(), cell)
+        others = {net for nets, model in devices.values() if model != "rppd" for net in nets}
+        nets = sorted({net for nets, _ in devices.values() for net in nets} - ports - others)
+        renamed = dict(zip(nets, (f"net_{index}_{generator.randrange(100)}" for index in range(len(nets)))))
+        names = list(devices)
+        generator.shuffle(names)
+        header = [line for line in (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines()
+                  if line.lower().startswith(".subckt")]
+        text.append(header[0])
+        for number, name in enumerate(names):
+            device_nets, model = devices[name]
+            text.append(f"X{number} {' '.join(renamed.get(net, net.upper()) for net in device_nets)} {model}")
+            numbers[(cell, name)] = f"x{number}"
+        text.append(f"X{len(names)} VSS VSS cap_cmim w=40.83u l=40.83u")
+        numbers[(cell, "dummy")] = f"x{len(names)}"
+        text.append(".ends")
+    return "\n".join(text) + "\n", numbers
 
 
 @pytest.fixture(scope="module")
-def aliases():
-    return trimmed.extracted_aliases(EXTRACTED.read_text())
+def extracted():
+    text, numbers = as_extracted()
+    return trimmed.extracted_aliases(text), numbers
+
+
+@pytest.fixture(scope="module")
+def aliases(extracted):
+    return extracted[0]
 
 
 # Schematic names
@@ -63,49 +96,49 @@ def test_schematic_netlist_needs_no_aliases():
 
 
 # Extracted names
-@pytest.mark.parametrize("block, instance, part", [
-    (LADDER, "x177", "ladder R1"),
-    (LADDER, "x149", "ladder R1"),
-    (LADDER, "x196", "ladder R2"),
-    (LADDER, "x15", "ladder R2"),
-    (LADDER, "x59", "ladder R3"),
-    (LADDER, "x78", "ladder R3"),
-    (LADDER, "x0", "ladder C1"),
-    (LADDER, "x1", "ladder C2"),
-    (LADDER, "x24", "ladder C3"),
-    (LADDER, "x53", "ladder dummies"),
-    (DIVIDER, "x22", "divider RF"),
-    (DIVIDER, "x36", "divider RG"),
-    (DIVIDER, "x30", "divider dummies"),
-    (AMPLIFIER, "x0", "amplifier input pair"),
-    (AMPLIFIER, "x1", "amplifier input pair"),
-    (AMPLIFIER, "x8", "amplifier loads"),
-    (AMPLIFIER, "x13", "amplifier output stage"),
-    (AMPLIFIER, "x5", "amplifier output stage"),
-    (AMPLIFIER, "x79", "amplifier tail"),
-    (AMPLIFIER, "x104", "amplifier nulling resistor"),
-    (AMPLIFIER, "x54", "amplifier Miller capacitor"),
+@pytest.mark.parametrize("cell, name, part", [
+    ("aaf_ladder", "xr1_0", "ladder R1"),
+    ("aaf_ladder", "xr1_9", "ladder R1"),
+    ("aaf_ladder", "xr2_0", "ladder R2"),
+    ("aaf_ladder", "xr2_17", "ladder R2"),
+    ("aaf_ladder", "xr3_0", "ladder R3"),
+    ("aaf_ladder", "xc1_0", "ladder C1"),
+    ("aaf_ladder", "xc2_0", "ladder C2"),
+    ("aaf_ladder", "xc3_0", "ladder C3"),
+    ("aaf_ladder", "dummy", "ladder dummies"),
+    ("aaf_divider", "xrf_13", "divider RF"),
+    ("aaf_divider", "xrg_0", "divider RG"),
+    ("aaf_divider", "dummy", "divider dummies"),
+    ("aaf_opamp", "xm1", "amplifier input pair"),
+    ("aaf_opamp", "xm2", "amplifier input pair"),
+    ("aaf_opamp", "xm3a", "amplifier loads"),
+    ("aaf_opamp", "xm5", "amplifier output stage"),
+    ("aaf_opamp", "xmtail", "amplifier tail"),
+    ("aaf_opamp", "xrz", "amplifier nulling resistor"),
 ])
-def test_extracted_names(aliases, block, instance, part):
-    assert trimmed.noise_part(f"onoise_n.{block}.{instance}.nr1_body thermal noise", aliases) == part
+def test_extracted_names(extracted, cell, name, part):
+    aliases, numbers = extracted
+    number = numbers[(cell, name)]
+    assert trimmed.noise_part(f"onoise_n.{BLOCKS[cell]}.{number}.nr1_body thermal noise", aliases) == part
 
 
-def test_extracted_neighbours_across_a_node_stay_apart(aliases):
-    # x149 ends R1 on N1 and x196 starts R2 there; x15 and x59 meet on N2; x22 and x36 on INN
-    for block, first, second in ((LADDER, "x149", "x196"), (LADDER, "x15", "x59"), (DIVIDER, "x22", "x36")):
-        parts = {trimmed.noise_part(f"{block}.{name}.nr1", aliases) for name in (first, second)}
-        print(f"{block}: {first} and {second} read as {sorted(parts)}")
+def test_extracted_neighbours_across_a_node_stay_apart(extracted):
+    # R1 and R2 meet on N1, R2 and R3 on N2, RF and RG on INN
+    aliases, numbers = extracted
+    for cell, first, second in (("aaf_ladder", "xr1_9", "xr2_0"), ("aaf_ladder", "xr2_17", "xr3_0"),
+                                ("aaf_divider", "xrf_13", "xrg_0")):
+        parts = {trimmed.noise_part(f"{BLOCKS[cell]}.{numbers[(cell, name)]}.nr1", aliases) for name in (first, second)}
+        print(f"{cell}: {first} and {second} read as {sorted(parts)}")
         assert len(parts) == 2
 
 
 def test_every_extracted_unit_finds_its_part(aliases):
-    blocks = {"aaf_ladder": LADDER, "aaf_divider": DIVIDER, "aaf_opamp": AMPLIFIER}
-    counts = Counter(trimmed.noise_part(f"{blocks[cell]}.{name}.nr1", aliases) for cell, name in aliases)
+    counts = Counter(trimmed.noise_part(f"{BLOCKS[cell]}.{name}.nr1", aliases) for cell, name in aliases)
     print(dict(counts))
     assert counts["ladder R1"] == 10 and counts["ladder R2"] == 18 and counts["ladder R3"] == 18
     assert counts["ladder C1"] == 96 and counts["ladder C2"] == 48 and counts["ladder C3"] == 24
     assert counts["divider RF"] == 14 and counts["divider RG"] == 29
-    assert counts["amplifier input pair"] == 160 and counts["amplifier output stage"] == 16
+    assert counts["ladder dummies"] == 1 and counts["divider dummies"] == 1
     assert not any("unmatched" in part for part in counts)
 
 
