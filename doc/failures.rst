@@ -43,7 +43,7 @@ Transients on the extracted core with the quiet supply
    The code step and the overload burst of ``make transients`` stopped on a timestep too small on the extracted core with the trim bank on VDDQ, 30 us after the code step and while OUT clipped, and the overload's operating point failed with nodesets alone. Both benches now step at most 0.2 us instead of 0.5 us, and the overload bench holds VMID, IN, N1 to N3 and VDDQ by .ic while Newton solves its operating point, as the thd bench does.
 
 CQ's fingers in the extraction
-   CQ was first drawn as 46 gates of five fingers, and the extraction keeps every finger as a transistor of its own, so the trim bank brought 230 transistors into every simulation of the filter. A THD run at tt and code 15 took 97 s, and `make test` came to 151 CPU minutes. CQ is now 52 single-finger gates of 18 by 20 um, which keeps every point of their diffusion within 20 um of a substrate tie (LU.b). The same run takes 66 s, and two clean-clone runs of `.ci/run` took 105 and 120 CPU minutes.
+   CQ was first drawn as 46 gates of five fingers, and the extraction keeps every finger as a transistor of its own, so the trim bank brought 230 transistors into every simulation of the filter. A THD run at tt and code 15 took 97 s, and `make test` came to 151 CPU minutes. CQ is now 52 single-finger gates of 18 by 20 um, which keeps every point of their diffusion within 20 um of a substrate tie (LU.b). The same run takes 66 s, and three clean-clone runs of `.ci/run` took 105, 120 and 125 CPU minutes.
 
 THD run at ss_cold and code 14
    With the bench switch held closed while the filter settles, no clock edge forces short steps during power-up. At a largest step of 0.5 us the run at ss_cold and code 14 stopped at 91 us on a timestep too small at VMID. The largest step is now 0.4 us. All 48 runs finish, and the run that stopped reads -76.61 dBc at 0.4 us, as it does at 0.2 us.
