@@ -21,8 +21,8 @@ BITS = 4
 QUIET_UNIT = "w=0.5u l=48u"   # rppd, about 25 kOhm at tt
 QUIET_UNITS = 80              # RQ about 2.0 MOhm
 # One finger a gate, because the extraction gives every finger its own transistor, and 230 fingers
-# had nearly doubled the transistor count of the filter and slowed a THD run from 66 s to 97 s. 18 um keeps every
-# point of the diffusion within 20 um of its row's substrate tie (LU.b).
+# had nearly doubled the transistor count of the filter and slowed a THD run from 66 s to 97 s.
+# 18 um keeps every point of the diffusion within 20 um of its row's substrate tie (LU.b).
 QUIET_CAP_W, QUIET_CAP_L = 18.0, 20.0   # sg13_hv_nmos, 1.58 pF at 3.3 V
 QUIET_CAPS = 52                         # CQ about 82 pF
 # A PMOS from VDDQ to VDD with its gate on VDD conducts only once VDDQ lies a threshold above VDD, so

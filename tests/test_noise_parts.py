@@ -24,14 +24,14 @@ def as_extracted(cells=BLOCKS, seed=7):
     generator = random.Random(seed)
     text, numbers = [], {}
     for cell in cells:
-        devices, ports = trimmed.subcircuit_devices((ROOT / "circuits" / f"{cell}.sp").read_text(), cell)
+        schematic = (ROOT / "circuits" / f"{cell}.sp").read_text()
+        devices, ports = trimmed.subcircuit_devices(schematic, cell)
         others = {net for nets, model in devices.values() if model != "rppd" for net in nets}
         nets = sorted({net for nets, _ in devices.values() for net in nets} - ports - others)
         renamed = dict(zip(nets, (f"net_{index}_{generator.randrange(100)}" for index in range(len(nets)))))
         names = list(devices)
         generator.shuffle(names)
-        header = [line for line in (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines()
-                  if line.lower().startswith(".subckt")]
+        header = [line for line in schematic.splitlines() if line.lower().startswith(".subckt")]
         text.append(header[0])
         for number, name in enumerate(names):
             device_nets, model = devices[name]
@@ -115,6 +115,7 @@ def test_schematic_netlist_needs_no_aliases():
     ("aaf_opamp", "xm5", "amplifier output stage"),
     ("aaf_opamp", "xmtail", "amplifier tail"),
     ("aaf_opamp", "xrz", "amplifier nulling resistor"),
+    ("aaf_opamp", "xcc1", "amplifier Miller capacitor"),
 ])
 def test_extracted_names(extracted, cell, name, part):
     aliases, numbers = extracted
@@ -138,6 +139,8 @@ def test_every_extracted_unit_finds_its_part(aliases):
     assert counts["ladder R1"] == 10 and counts["ladder R2"] == 18 and counts["ladder R3"] == 18
     assert counts["ladder C1"] == 96 and counts["ladder C2"] == 48 and counts["ladder C3"] == 24
     assert counts["divider RF"] == 14 and counts["divider RG"] == 29
+    assert counts["amplifier input pair"] == 2 and counts["amplifier output stage"] == 2
+    assert counts["amplifier loads"] == 4 and counts["amplifier Miller capacitor"] == 4
     assert counts["ladder dummies"] == 1 and counts["divider dummies"] == 1
     assert not any("unmatched" in part for part in counts)
 
