@@ -68,3 +68,19 @@ def test_search_takes_the_higher_code_when_it_is_nearer(tmp_path):
     code, _ = search(tmp_path, 58.82e-12)
     assert cutoff(9, 58.82e-12) > 8150 and abs(cutoff(10, 58.82e-12) - 8000) < 60
     assert code == 10
+
+
+def test_search_step_at_a_false_operating_point_fails():
+    log = "search code 7 f3db 8000 gain 3.42\nsearch code 11 f3db 8100 gain -75.4\nchosen code 7 after 2 runs\n"
+    with pytest.raises(trimmed.RunError, match="code 11 has a gain of -75.4 dB"):
+        trimmed.search_result(log)
+
+
+def test_search_step_without_its_gain_fails():
+    with pytest.raises(trimmed.RunError, match="code 7 logged no gain"):
+        trimmed.search_result("search code 7 f3db 8000\nchosen code 7 after 1 runs\n")
+
+
+def test_search_at_the_passband_gain_passes():
+    code, steps = trimmed.search_result("search code 7 f3db 8000 gain 3.42\nchosen code 7 after 1 runs\n")
+    assert code == 7 and steps == [(7, 8000.0)]
