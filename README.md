@@ -166,7 +166,7 @@ You need ngspice 45, Verilator 5, KLayout with its Python module (`$PYTHON_EXE` 
 | `make figures` | redraws the datasheet's plots from the last `signoff run signoff/aaf.toml` |
 | `make plot` | redraws `doc/layout.png` |
 
-`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone, with `../shared` beside it and an empty HOME, took 22 min 35 s on 8 cores, with 125 CPU minutes of user time (GNU time on `.ci/run`). The filter's rows took 967 s and its two planted faults 328 s, with the core's configuration running beside them (rows 72 s, faults 17 s). Summed over their run folders, the 48 THD transients took 58.5 minutes (91 s the longest), the 25 trim runs 14.3, the three model benches 13.2 (306 s the longest), the three function runs 9.2, the 19 rejection runs 5.9 and the nine noise runs 4.5. The filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off. Two earlier clean-clone runs of the same circuit and benches, one with a transient fallback in the trim search that no run used and one before the extracted-names test built its own netlist, gave the same figures in 18 min 53 s (105 CPU minutes) and 20 min 45 s (120 CPU minutes), so the time varies by about 20 % from run to run on this machine. The figures in this README and the datasheet are those of all three runs.
+`.ci/run` installs what the checks use and calls `make test`. Its last run on a clean clone, with `../shared` beside it and an empty HOME, took 22 min 35 s on 8 cores, with 125 CPU minutes of user time (GNU time on `.ci/run`). The filter's rows took 967 s and its two planted faults 328 s, with the core's configuration running beside them (rows 72 s, faults 17 s). Summed over their run folders, the 48 THD transients took 58.5 minutes (91 s the longest), the 25 trim runs 14.3, the three model benches 13.2 (306 s the longest), the three function runs 9.2, the 19 rejection runs 5.9 and the nine noise runs 4.5. The filter's configuration ended SIGNOFF PASS and the core's SIGNOFF OPEN, on the MIM.gR rule that `signoff/pending` lists, so the drawn core is not signed off. Two earlier clean-clone runs of the same circuit and benches, one with a transient fallback in the trim search that no run used and one before the extracted-names test built its own netlist, gave the same figures in 18 min 53 s (105 CPU minutes) and 20 min 45 s (120 CPU minutes), so the time varies by about 20 % from run to run on this machine. The figures in this README and the datasheet are those of all three runs. The present tree, which since adds only tests and comments, ran green again on a clean clone in 20 min 21 s and 118 CPU minutes.
 
 The THD bench now starts from the operating point, with VMID, IN, N1 to N3 and VDDQ held by .ic while Newton solves it, records from 0.625 ms instead of 1 ms, starts the ADC clock two periods before the record instead of eight, and steps at most 1 us instead of 0.4 us. On the schematic these cut the nine runs at codes 0, 7 and 15 of the three corners from 352 s to 244 s of CPU (30 s, 23 s, 29 s and 35 s in that order, single-bench runs), and every figure stayed within 0.19 dB (worst -85.63 dBc at ss_cold and code 15 against -85.58 dBc). `tests/test_floor.py` still holds with its bars unchanged: the bench's floor around an ideal filter reads -144.0 dBc (-150.2 dBc before) and the held samples -79.1 dBc (-79.0 dBc). On the extracted core the saving was first eaten by the trim bank's new CQ, whose five-finger gates the extraction kept as 230 transistors. With single-finger gates (52 transistors) a THD run at tt and code 15 fell from 97 s to 66 s (single-bench runs, extracted), and the 48 transients from 63 CPU minutes in the run before this bank to 49.6 to 59.8 minutes in the three runs above. The run before this bank took 26 min 6 s and 140 CPU minutes. These were not run on two cores.
 
